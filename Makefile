@@ -1,0 +1,48 @@
+# VESAL build and simulation
+
+CORNER ?= tt
+TEMP ?= 27
+CONFIG := signoff/vesal.toml
+BENCHES := top pd settle ota loop offset ota_offset bias noise phases
+
+corner_tt_27 := tt_27
+corner_ss_-40 := ss_m40
+corner_ss_105 := ss_105
+corner_ff_105 := ff_105
+CORNER_NAME := $(corner_$(CORNER)_$(TEMP))
+
+.PHONY: all cosim sim mc test signoff check-corner clean
+
+all: cosim
+
+# Verilator exits 0 through vlnggen even when it fails, so the old library is
+# removed first and the new one must exist afterwards.
+cosim: build/vesal_cosim.so
+
+build/vesal_cosim.so: rtl/vesal_sequencer.sv rtl/vesal_cosim.v
+	rm -f $@
+	mkdir -p build
+	cd build && ngspice vlnggen ../rtl/vesal_sequencer.sv ../rtl/vesal_cosim.v > vlnggen.log 2>&1
+	test -f $@ || { cat build/vlnggen.log; exit 1; }
+
+check-corner:
+	@test -n "$(CORNER_NAME)" || { echo "no corner CORNER=$(CORNER) TEMP=$(TEMP); the corners are tt 27, ss -40, ss 105 and ff 105" >&2; exit 2; }
+
+# every bench at one corner, nominal devices
+sim: check-corner cosim
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) --samples 0 || exit 1; \
+	done
+
+# fixed-seed mismatch run of the offset bench
+mc: check-corner cosim
+	signoff sim $(CONFIG) offset --corner $(CORNER_NAME) --samples 30
+
+test:
+	python3 -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

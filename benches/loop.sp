@@ -1,0 +1,152 @@
+loop: differential and common-mode loop gain in the hold configuration
+* The core is wired from its blocks here so that the loop can be broken at
+* the OTA outputs. Middlebrook's double injection: a series voltage source
+* and a shunt current source at each output, in phase for the common-mode
+* loop and in antiphase for the differential one.
+
+.csparam supply={vdd}
+
+* supply and bias
+VDD VDDS 0 {vdd}
+RVDD VDDS VDD 0.2
+VEN ENS 0 {vdd}
+REN ENS EN 100
+XBIAS VDD 0 EN IBOTA IBCMFB VCM VGCM vesal_bias
+
+* hold phase: P2 on, P1 and P1E off
+VP2 P2 0 {vdd}
+VP2B P2B 0 0
+VP1 P1 0 0
+VP1B P1B 0 {vdd}
+VP1E P1E 0 0
+VP1EB P1EB 0 {vdd}
+
+XOTA VDD 0 EN GP GN OP ON CMC IBOTA vesal_ota
+XCMFB VDD 0 OUTP OUTN VCM CMC IBCMFB P1 P1B P2 P2B vesal_cmfb
+XSW VDD 0 INP INN GP GN OUTP OUTN VCM VGCM P1 P1B P1E P1EB P2 P2B vesal_switches
+
+* loop breaks
+VZP OUTP OP DC 0 AC 0
+VZN OUTN ON DC 0 AC 0
+IZP 0 OUTP DC 0 AC 0
+IZN 0 OUTN DC 0 AC 0
+
+* ADC load and sampler, bottom plates at rest
+CADCP OUTP 0 0.5p
+CADCN OUTN 0 0.5p
+XCSP1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCSP2 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XRSP TOPP INP 0 sky130_fd_pr__res_high_po W=1 L=1.9
+XCSN1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCSN2 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XRSN TOPN INN 0 sky130_fd_pr__res_high_po W=1 L=1.9
+
+* DC servos for the nodes that only capacitors hold in the hold phase,
+* open above a few kilohertz. At 1 Gohm they still outweigh gmin.
+EGS GS 0 value={v(vgcm) + 0.5*(v(outn) - v(outp))}
+RGP GS GP 1e9
+EGSN GSN 0 value={v(vgcm) - 0.5*(v(outn) - v(outp))}
+RGN GSN GN 1e9
+ECS CS 0 value={v(xcmfb.vb) + 0.5*(v(outp) + v(outn)) - v(vcm)}
+RCS CS CMC 1e9
+RXP TOPP VCM 1e9
+RXN TOPN VCM 1e9
+
+.control
+op
+let cm_out_mv = 1000*(0.5*(v(outp) + v(outn)) - v(vcm))
+let stage1_cm_mv = 1000*(0.5*(v(xota.o1p) + v(xota.o1n)) - v(xota.vref1))
+echo "cm_out_mv = $&cm_out_mv"
+echo "stage1_cm_mv = $&stage1_cm_mv"
+
+* differential loop
+alter vzp ac=1
+alter vzn ac=-1
+ac dec 40 100k 2g
+let tv = -v(op)/v(outp)
+set vplot = $curplot
+alter vzp ac=0
+alter vzn ac=0
+alter izp ac=1
+alter izn ac=-1
+ac dec 40 100k 2g
+let tv = {$vplot}.tv
+let iz = i(vzp)
+set dmplot = $curplot
+alter izp ac=0
+alter izn ac=0
+
+* common-mode loop
+alter vzp ac=1
+alter vzn ac=1
+ac dec 40 100k 2g
+let tv = -v(op)/v(outp)
+set vplot = $curplot
+alter vzp ac=0
+alter vzn ac=0
+alter izp ac=1
+alter izn ac=1
+ac dec 40 100k 2g
+let tv = {$vplot}.tv
+let iz = i(vzp)
+set cmplot = $curplot
+alter izp ac=0
+alter izn ac=0
+
+* auto-zero configuration
+alter vp2 dc=0
+alter vp2b dc=$&supply
+alter vp1 dc=$&supply
+alter vp1b dc=0
+alter vp1e dc=$&supply
+alter vp1eb dc=0
+
+* differential loop
+alter vzp ac=1
+alter vzn ac=-1
+ac dec 40 100k 2g
+let tv = -v(op)/v(outp)
+set vplot = $curplot
+alter vzp ac=0
+alter vzn ac=0
+alter izp ac=1
+alter izn ac=-1
+ac dec 40 100k 2g
+let tv = {$vplot}.tv
+let iz = i(vzp)
+set az_dmplot = $curplot
+alter izp ac=0
+alter izn ac=0
+
+* common-mode loop
+alter vzp ac=1
+alter vzn ac=1
+ac dec 40 100k 2g
+let tv = -v(op)/v(outp)
+set vplot = $curplot
+alter vzp ac=0
+alter vzn ac=0
+alter izp ac=1
+alter izn ac=1
+ac dec 40 100k 2g
+let tv = {$vplot}.tv
+let iz = i(vzp)
+set az_cmplot = $curplot
+alter izp ac=0
+alter izn ac=0
+
+* margins, once every run is done
+setplot $dmplot
+set loop = dm
+source scripts/loopgain.ctl
+setplot $cmplot
+set loop = cm
+source scripts/loopgain.ctl
+setplot $az_dmplot
+set loop = az_dm
+source scripts/loopgain.ctl
+setplot $az_cmplot
+set loop = az_cm
+source scripts/loopgain.ctl
+.endc
+.end

@@ -1,0 +1,62 @@
+pd: supply current in power-down entered from a running state
+* The macro runs for 12 cycles, then BIAS_EN and RUN fall together in the
+* middle of a hold, with the clock still running. The figure is the supply
+* current averaged over ten clock periods, 2 us later, plus what the clock
+* driver spends charging the CLK pin.
+
+.param vcmb={0.265*vdd}
+
+VDD VDDS 0 {vdd}
+RVDD VDDS VDD 0.2
+
+* clock and enables
+VCLK CLKS 0 PULSE(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
+RCLK CLKS CLK 50
+VEN ENS 0 PWL(0 0 51n 0 52n {vdd} 1270n {vdd} 1271n 0)
+REN ENS EN 100
+
+.include spice/vesal_core.spice
+.include spice/vesal_top.spice
+XDUT VDD 0 CLK EN EN INP INN OUTP OUTN vesal_top
+
+* ADC load
+CADCP OUTP 0 0.5p
+CADCN OUTN 0 0.5p
+
+* sampler, a full-scale sample in the last hold
+VRST RSTS 0 PULSE(0 {vdd} 12n 0.5n 0.5n 27.5n 100n)
+RRST RSTS RST 100
+VRES RES 0 {vcmb}
+VBOT BOT 0 PWL(0 0 1150n 0 1150.5n 0.4)
+RBOT BOT BOTP 50
+EBOTN BOTNS 0 BOT 0 -1
+RBOTN BOTNS BOTN 50
+XCSP1 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCSP2 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XMRSP TOPP RST RES 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSP TOPP INP 0 sky130_fd_pr__res_high_po W=1 L=1.9
+XCSN1 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCSN2 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XMRSN TOPN RST RES 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRSN TOPN INN 0 sky130_fd_pr__res_high_po W=1 L=1.9
+
+.tran 0.1n 4300n
+.options method=gear
+.save i(vdd) i(vclk)
+
+.control
+run
+let isupply = -i(vdd)
+let iclk = -i(vclk)
+let iclk_charge = iclk*(iclk gt 0)
+meas tran irun avg isupply from=1000n to=1200n
+meas tran ioff avg isupply from=3300n to=4300n
+meas tran ioffclk avg iclk_charge from=3300n to=4300n
+let run_ua = 1e6*irun
+let current_ua = 1e6*(ioff + ioffclk)
+let clk_ua = 1e6*ioffclk
+echo "run_ua = $&run_ua"
+echo "clk_ua = $&clk_ua"
+echo "current_ua = $&current_ua"
+.endc
+.end

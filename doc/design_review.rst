@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan,
+and who reported faults they could show with a failing case. A second reading
+added three cases about the pins' timing. Each finding below was fixed in the
+plan or the design with no limit eased, and the last column names the run that
+covers it. Figures quoted from those runs are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The CMFB drove a first-stage PMOS source, two inversions from the
+       output, so the common-mode loop was positive and a 10 mV CM error ran
+       to a rail.
+     - serious
+     - CMC drives the gates of the output stage's PMOS loads, one inversion.
+       The first stage holds its own output CM with a local loop against a
+       replica of the output NMOS.
+     - ``loop`` prints ``cm_sign`` and ``az_cm_sign`` (held to +1 by the rows
+       ``cm_loop_sign`` and ``az_cm_loop_sign``) and ``stage1_cm_mv``;
+       ``top`` and ``settle`` start from power-down, far from the CM point.
+   * - 2
+     - With CL = 0.5 pF the auto-zero phase left about 0.2 mV on G at the
+       slowest corner, which came back about 4.5 times larger in the next
+       hold with the sign of the previous sample.
+     - serious
+     - CL = 1 pF (β1 about 0.44) and a P1 settling line in the budget.
+     - ``settle`` prints ``memory_mv``, held to 0.2 mV by the row ``memory``.
+   * - 3
+     - Charging the sampler's top plate to VCM + 0.4 V put its switch in the
+       dead band at ss, -40 C, 1.62 V.
+     - serious
+     - The bench sampler resets its top plate near VCM and steps its bottom
+       plate by ±Vs/2, so the charge is exactly Cs·Vs/2.
+     - ``top`` (rows ``function_tt`` and ``function``) and ``settle`` at
+       ``ss_m40``.
+   * - 4
+     - At β·GBW = 36 MHz and 55 degrees the two-pole envelope needed about
+       49 ns to reach 0.1%.
+     - serious
+     - PM of 60 degrees and β·GBW of 45 MHz are budgeted at every corner.
+     - ``settle`` (``settle_ns``, row ``settling``) and ``loop`` at every
+       corner.
+   * - 5
+     - The power-down row could not see the logic, whose clock and leakage
+       broke the budget at ff_105.
+     - serious
+     - PD stops the sequencer's clock at its root, ``vesal_phases`` gates CLK
+       at its first gate, and the budget splits 1.0 µA analog, 0.6 µA logic
+       and 0.2 µA clock pins.
+     - ``pd`` (row ``pd_current``). The bench drives BIAS_EN and RUN itself
+       until the sequencer exists as kit cells, so the row stays pending.
+   * - 6
+     - Four auto-zero cycles could not clear the charge left on the CMFB
+       capacitors, Cin and CL by power-down at ss_105.
+     - serious
+     - RUN rises with BIAS_EN, so twelve refresh cycles run before READY, and
+       Cr = Cs.
+     - ``top`` (rows ``wakeup`` and ``wakeup_settled``), with a power-down
+       during a full-scale hold and a second wake-up.
+   * - 7
+     - A clock gate enabled by the off state would stop the synchroniser that
+       has to see PD fall.
+     - moderate
+     - PD drives the gate's enable directly, and two flops behind the gate
+       synchronise the release.
+     - ``top`` (both wake-ups). The logic bench cases (release with the gate
+       closed, a short PD pulse, PD during the wake sequence) are pending.
+   * - 8
+     - The wake-up figure stopped at READY, which a clock count sets whatever
+       the analog does.
+     - moderate
+     - ``wakeup_us`` runs to the first valid hold 45 ns old, and the bias
+       start-up is allowed 0.6 µs inside the refresh.
+     - ``top`` (row ``wakeup``), ``bias`` (row ``startup``).
+   * - 9
+     - β = 0.45 at 60 dB gives 0.22% of static error, not 0.1%.
+     - moderate
+     - At least 63 dB at full-scale output, and 0.25% of static error carried
+       by the model.
+     - ``ota`` prints ``gain_fs_db``, held by the row ``gain_fs``.
+   * - 10
+     - At ss_m40 the -FS output sat 5 mV above the NMOS's floor with no room
+       for CM error, and VCMREF came from another block.
+     - moderate
+     - VCM = 0.265·VDD, VCMREF from a replica of the output load inside
+       ``vesal_cmfb``, and a ±20 mV budget on the output CM.
+     - ``loop`` prints ``cm_out_mv``, held by the row ``output_cm``; ``top``
+       and ``settle`` at ``ss_m40`` and ``ff_105``.
+   * - 11
+     - P2 can rise 3 ns after CLK falls at ss, so 45 ns after CLK falls is not
+       45 ns into the hold.
+     - moderate
+     - Outputs are valid 45 ns after P2 rises, at most 48 ns after CLK falls.
+     - ``settle`` and ``top`` measure from P2 rising; ``phases`` prints
+       ``p2_rise_ns``, held by the row ``p2_rise``.
+   * - 12
+     - ``vesal_ota`` and ``vesal_core`` had no pin for the power-down clamps.
+     - moderate
+     - An EN pin on both.
+     - ``pd``.
+   * - 13
+     - A P1 that left 0.6 mV on G would make every sample depend on the one
+       before it while passing every row, because ``error_mv`` compared each
+       hold with its own final value.
+     - serious
+     - ``settle`` takes ``error_mv`` for every history against one reference,
+       the 400 ns value of the same transfer after a zero sample, so memory
+       counts against the 0.8 mV limit too.
+     - ``settle`` (rows ``settling`` and ``memory``).
+   * - 14
+     - The sampler stays connected through the hold, but its pins had no
+       timing, so a sampler that reloads 30 ns after CLK falls moves the held
+       output by 0.2 V per side.
+     - serious
+     - The pin table states that the sampler must hold its charge from CLK
+       falling until 10 ns after CLK rises. The bench samplers reset from
+       12 ns after CLK rises to 10 ns before it falls, timed from CLK alone.
+     - ``top``, ``settle``, ``offset`` and ``pd``.
+   * - 15
+     - The ADC samples on CLK rising, the edge that ends the hold, and an
+       aperture 3 ns late at ff_105 could catch an output already collapsing.
+     - moderate
+     - ``vesal_phases`` delays the fall of P2 by at least 3 ns after CLK rises
+       at every corner, and the pin table gives that hold time.
+     - ``phases`` prints ``hold_ns``, held by the row ``output_hold``;
+       ``top`` reads every hold again 3 ns after CLK rises, inside
+       ``transfer_error_mv``.

@@ -1,0 +1,47 @@
+* vesal_cmfb: switched-capacitor common-mode feedback
+.subckt vesal_cmfb VDD VSS OUTP OUTN VCM CMC IBIAS P1 P1B P2 P2B
+
+* bias input, 20 uA sunk by vesal_bias, turned into a local sink
+XMB0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB1 VN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB1N VN VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMB2N VB VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* load replica, 1/17 of the output stage's PMOS
+XMR VB VB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* sense capacitors, one 250 fF unit a side
+XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+
+* refresh capacitors, Cr = Cs
+XCRP RPO RPC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCRN RNO RNC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+
+* P2 charges Cr to VCM - VB
+XS1N RPO P2 VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1P RPO P2B VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2N RPC P2 VB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2P RPC P2B VB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3N RNO P2 VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3P RNO P2B VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4N RNC P2 VB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4P RNC P2B VB VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* P1 puts Cr across Cs
+XS5N RPO P1 OUTP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS5P RPO P1B OUTP VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6N RPC P1 CMC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS6P RPC P1B CMC VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS7N RNO P1 OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS7P RNO P1B OUTN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS8N RNC P1 CMC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS8P RNC P1B CMC VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* estimated wire load
+CW1 VB VSS 5f
+CW2 RPC VSS 3f
+CW3 RNC VSS 3f
+CW4 RPO VSS 3f
+CW5 RNO VSS 3f
+.ends vesal_cmfb

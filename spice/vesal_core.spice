@@ -1,0 +1,6 @@
+* vesal_core: OTA, CMFB and switch network
+.subckt vesal_core VDD VSS EN INP INN OUTP OUTN VCM VGCM IBOTA IBCMFB P1 P1B P1E P1EB P2 P2B
+XOTA VDD VSS EN GP GN OUTP OUTN CMC IBOTA vesal_ota
+XCMFB VDD VSS OUTP OUTN VCM CMC IBCMFB P1 P1B P2 P2B vesal_cmfb
+XSW VDD VSS INP INN GP GN OUTP OUTN VCM VGCM P1 P1B P1E P1EB P2 P2B vesal_switches
+.ends vesal_core

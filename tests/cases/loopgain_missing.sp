@@ -1,0 +1,23 @@
+loopgain: the current injection run is missing
+.param gm=1m
+GOTA O 0 M 0 {gm}
+RO O 0 100k
+CO O 0 2p
+VZ N O DC 0 AC 0
+IZ 0 N DC 0 AC 0
+RN N M 100k
+CM M 0 0.8p
+.control
+alter vz ac=1
+ac dec 50 1k 10g
+let tv = -v(o)/v(n)
+set vplot = $curplot
+alter vz ac=0
+alter iz ac=1
+ac dec 50 1k 10g
+
+let tv = {$vplot}.tv
+set loop = known
+source scripts/loopgain.ctl
+.endc
+.end
