@@ -30,11 +30,11 @@ XM4 FN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58
 * cascodes, 50 uA each
 XM5 O1N VBN2 FP VSS sky130_fd_pr__nfet_01v8 W=20 L=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM6 O1P VBN2 FN VSS sky130_fd_pr__nfet_01v8 W=20 L=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* top sources, a fixed 36 uA plus 0 to 16 uA from the local CM loop
+* top sources, a fixed 37 uA plus 0 to 16 uA from the local CM loop
 XM7 O1N VCMB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM8 O1P VCMB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7F O1N IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=29 L=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
-XM8F O1P IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=29 L=1 ad=8.41 as=8.41 pd=58.58 ps=58.58
+XM7F O1N IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM8F O1P IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * first-stage CM loop: sense pair against the replica, 20 uA tail
 XMC0 CTAIL VBN1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -1,0 +1,72 @@
+Design failures
+===============
+
+Each entry is a failure met while building the design, with its cause and the
+fix that went in.
+
+First-stage common mode far below its reference
+   The first run of the ``ota`` bench at tt_27 held the first stage's output
+   CM 75 mV under the replica voltage, and the output stage drew 91 µA
+   instead of 340 µA. The sense pair's tail sat in triode under a 0.72 V
+   reference, and the top sources took their whole current from the CM loop,
+   so any ratio error between tail, sinks and top sources became a large CM
+   offset. The sense pair was widened and the top sources were split into a
+   fixed mirror of the bias (37 µA) and a part of 0 to 16 µA that the CM loop
+   steers. The output stage now draws 190 to 350 µA over the corners.
+
+Loop bench servo weaker than gmin
+   The DC servos that hold the floating G and CMC nodes in the ``loop`` bench
+   were 1 TΩ, which is the conductance of ngspice's gmin, so the operating
+   point put G at 0.65 V and the outputs at 0 V. The servos are now 1 GΩ,
+   open above a few kilohertz, and the sweep starts at 100 kHz.
+
+Top bench delivered the difference of two samples
+   The first ``top`` sampler held each bottom-plate level until the next one,
+   so each reset stored the previous level and the next step delivered only
+   the change. The bottom plates now return to zero 20 ns after CLK rises,
+   while the top plates are held in reset.
+
+Noise total squared twice
+   The first ``noise`` bench took the square root of ``onoise_total``, which
+   ngspice already gives in volts rms, and printed 31 mV. It is used as it
+   comes now.
+
+Sourced measurement replaced the circuit
+   ngspice's ``source`` of a control file loads the file as a new circuit, so
+   an ``alter`` after it acted on an empty one. The benches now finish every
+   analysis before they source a script from ``scripts/``.
+
+Verilator refused the clock-gate latch
+   The first build stopped on COMBDLY because the latch used a non-blocking
+   assignment. It is a blocking assignment inside ``always_latch`` now.
+
+vlnggen reports success after a failed build
+   ``ngspice vlnggen`` exits 0 when Verilator fails, which left an old
+   library in place. The Makefile deletes the library first and checks that a
+   new one exists.
+
+Beta multiplier spread too wide
+   A plain beta multiplier spread its current from -30% to +40% over the
+   corners, because its PTAT trend and the resistor corner add up. A divider
+   now lifts the gates of the wide NMOS units 30% of a Vgs above the diode
+   device, which brings the spread to -12% and +16% of 20 µA.
+
+Bleed resistor moved the bias the wrong way
+   A resistor from the NMOS diode node to VSS took current from the diode
+   device and shrank the voltage across the degeneration resistor. The
+   divider above replaced it, with only a small bleed.
+
+Start-up overshoot
+   A strong start-up device pulled the PMOS gate far below its operating
+   point and gave seven times the final current. The kick device is now long
+   and weak, and the circuit that senses the NMOS drain switches it off.
+
+Slow cascode bias
+   The bias block's cascode gate took about 200 ns to rise, because 2 µA was
+   charging about 0.4 pF of gates. The cascodes are narrower now and their
+   bias runs at 4 µA.
+
+Start-up node above VDD
+   At ff_105 the rising drain node coupled through the channel of the long
+   pull-up device and lifted the start-up node 0.26 V above VDD. The gate of
+   the series pull-up device is tied to VSS now.
