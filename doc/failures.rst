@@ -70,3 +70,12 @@ Start-up node above VDD
    At ff_105 the rising drain node coupled through the channel of the long
    pull-up device and lifted the start-up node 0.26 V above VDD. The gate of
    the series pull-up device is tied to VSS now.
+
+Input common-mode lock-up after power-down
+   The first ``settle`` run at ss_m40 held garbage for 17 cycles after the
+   wake-up. The OTA inputs had floated to 0.9 V through power-down, which
+   turned the PMOS input pair off. The first stage's outputs then fell to
+   VSS, the output stage's NMOS turned off, the outputs rose to 0.75 V, and in
+   the auto-zero phase CL passed that high common mode back to the inputs, so
+   the state held itself. The OTA now clamps both inputs to VSS while EN is
+   low, and the same run settles in 20 ns with no memory.

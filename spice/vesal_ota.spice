@@ -66,6 +66,11 @@ XMPD5 VBN2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 XMPD6 VREF1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD7 O1P ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD8 O1N ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The inputs float through power-down. Waking with them high turns the input
+* pair off, and the auto-zero loop then holds them high through the outputs, so
+* they start from VSS. Long and narrow to keep leakage off the held charge.
+XMPD9 GP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPD10 GN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * estimated wire load
 CW1 OUTP VSS 10f
