@@ -79,3 +79,19 @@ Input common-mode lock-up after power-down
    the auto-zero phase CL passed that high common mode back to the inputs, so
    the state held itself. The OTA now clamps both inputs to VSS while EN is
    low, and the same run settles in 20 ns with no memory.
+
+Hold phase started late
+   The first phase generator raised P2 2.9 to 3.3 ns after CLK fell even at
+   tt_27. Its delays were gates and MIM capacitors, which spread about two to
+   one between ff and ss, and P1E passed through several gates. P1E's NAND now
+   takes CLK directly, and the lead and clear delays charge a PMOS gate
+   capacitor through res_high_po, which spreads about 1.4 to one.
+
+Low-threshold detector widened the spread
+   Detecting a falling RC node with a low-threshold inverter tripped near
+   0.4 V at ss and made the delay spread worse. The delays now detect rising
+   RC nodes with plain inverters.
+
+P1E lead lost on a RUN stop
+   When RUN fell, P1E led P1 by only 0.1 ns, because the RUN PMOS of P1E's
+   NAND was 2 µm wide. It is 10 µm now.

@@ -1,10 +1,11 @@
 * vesal_phases: gated non-overlapping clock phases and switch drivers
 .subckt vesal_phases VDD VSS CLK RUN P1 P1B P1E P1EB P2 P2B
 
-* Every PMOS has L of at least 0.25 um, so that power-down leakage at ff, 105 C stays
-* in the picoamps. CLK reaches only gates that RUN holds, so nothing toggles while RUN is low.
+* Every PMOS has L of 0.25 um or more to keep power-down leakage at ff, 105 C in the
+* picoamps. CLK reaches only this gate and the P1E NAND, and RUN holds both, so nothing
+* inside toggles while RUN is low.
 
-* clock gate, wide PMOS for the lead path
+* clock gate, PMOS wide for the lead path
 XGATEPC CLOCK_N CLK VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGATEPR CLOCK_N RUN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGATENR CLOCK_N RUN GATE_MID VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -24,7 +25,7 @@ XEARLYNC EARLY_MID2 CLK VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.
 * The lead and clear delays charge a PMOS gate capacitor through res_high_po. Gate oxide
 * spreads far less over the corners than the MIM does, which keeps P2 within 3 ns of CLK at ss.
 
-* lead delay, CLK falling to P1 falling
+* lead delay, P1 falls 0.6 ns after P1E at ff
 XLEADCHG LEAD_TOP CLOCK VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLEADR LEAD_TOP LEAD_RC VSS sky130_fd_pr__res_high_po W=0.35 L=15
 XLEADDIS LEAD_RC CLOCK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -40,13 +41,13 @@ XLATE2N P2_DELAY2 P2_DELAY1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1
 XLATE3P P2_CLEAR P2_DELAY2 VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XLATE3N P2_CLEAR P2_DELAY2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* P1 pre-driver, wide on CLOCK_LATE for the falling edge
+* P1 pre-driver, PMOS wide only on CLOCK_LATE, which ends P1
 XAUTOZEROPC AUTOZERO_N CLOCK_LATE VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XAUTOZEROPL AUTOZERO_N P2_CLEAR VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XAUTOZERONC AUTOZERO_N CLOCK_LATE AUTOZERO_MID VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XAUTOZERONL AUTOZERO_MID P2_CLEAR VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* hold end delay, CLK rising to P2 falling, at least 3 ns at ff
+* hold end delay, P2 falls 3.4 ns after CLK rises at ff and 6.7 ns at ss, -40 C
 XHOLDENDCHG HOLDEND_TOP CLOCK_N VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHOLDENDR HOLDEND_TOP HOLDEND_RC VSS sky130_fd_pr__res_high_po W=0.35 L=95
 XHOLDENDDIS HOLDEND_RC CLOCK_N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -59,7 +60,7 @@ XHOLDENDBUF1N HOLDEND_DET_N HOLDEND_DET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.
 XHOLDENDBUF2P HOLD_OK HOLDEND_DET_N VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.25 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XHOLDENDBUF2N HOLD_OK HOLDEND_DET_N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* clear delay, P1 falling to P2 rising
+* clear delay, P2 rises 0.57 ns after P1 falls at ff
 XCLEARCHG CLEAR_TOP P1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCLEARR CLEAR_TOP CLEAR_RC VSS sky130_fd_pr__res_high_po W=0.35 L=5
 XCLEARDIS CLEAR_RC P1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -69,7 +70,7 @@ XCLEARDETN P1_BUSY CLEAR_RC VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 a
 XCLEARBUFP P1_CLEAR P1_BUSY VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCLEARBUFN P1_CLEAR P1_BUSY VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* P2 pre-driver, NAND of HOLD_OK, P1_CLEAR and RUN
+* P2 pre-driver, PMOS wide only on HOLD_OK, which ends the hold
 XHOLDPO HOLD_N HOLD_OK VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHOLDPC HOLD_N P1_CLEAR VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XHOLDPR HOLD_N RUN VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -80,7 +81,8 @@ XHOLDNC HOLD_MID2 P1_CLEAR VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as
 * Each driver sees 250 fF of switch gates and keeps its edges within 0.3 ns at ss, -40 C.
 
 * P1E drivers
-* P1E is driven straight from the NAND to keep its fall early, so P1EB lags by one inverter.
+* P1E is driven straight from the NAND to keep its fall early, so P1EB lags it by one
+* inverter, 0.15 ns at most.
 XP1EBUFP EARLY EARLY_N VDD VDD sky130_fd_pr__pfet_01v8 W=14 L=0.25 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XP1EBUFN EARLY EARLY_N VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XP1EDRVP P1E EARLY_N VDD VDD sky130_fd_pr__pfet_01v8 W=34 L=0.25 ad=9.86 as=9.86 pd=68.58 ps=68.58
