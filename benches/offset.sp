@@ -35,7 +35,7 @@ XCSN2 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XMRSN TOPN RST RES 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRSN TOPN INN 0 sky130_fd_pr__res_high_po W=1 L=1.9
 
-.tran 0.05n 1100n
+.tran 0.2n 1100n
 .options method=gear
 .save v(outp) v(outn) v(xdut.p2)
 
