@@ -8,13 +8,15 @@ renable enable_source enable 200
 
 xdut vdd 0 enable ibota ibcmfb vcm vgcm vesal_bias
 
-* core loads
+* core loads, the OTA and the CMFB themselves, with their inputs parked
 vibota ibota_load ibota 0
-xibota_load ibota_load ibota_load vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cibota ibota 0 50f
+xota vdd 0 enable vgcm vgcm ota_outp ota_outn ota_cmc ibota_load vesal_ota
+cota_cmc ota_cmc 0 1p
+cota_outp ota_outp 0 1p
+cota_outn ota_outn 0 1p
 vibcmfb ibcmfb_load ibcmfb 0
-xibcmfb_load ibcmfb_load ibcmfb_load vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cibcmfb ibcmfb 0 50f
+xcmfb vdd 0 vcm vcm vcm cmfb_cmc ibcmfb_load 0 vdd 0 vdd vesal_cmfb
+ccmfb_cmc cmfb_cmc 0 1p
 
 * switch-network stand-in
 * A 1 pF capacitor is switched onto each reference at 10 MHz. It charges after release and

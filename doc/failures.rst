@@ -95,3 +95,19 @@ Low-threshold detector widened the spread
 P1E lead lost on a RUN stop
    When RUN fell, P1E led P1 by only 0.1 ns, because the RUN PMOS of P1E's
    NAND was 2 µm wide. It is 10 µm now.
+
+Second common-mode lock-up, in one mismatch sample
+   The first full run gave one ``offset`` sample of 30 at ss_m40 a residual
+   of -310 mV. The outputs had floated to 0.81 V through power-down, the
+   first auto-zero phases passed that high common mode onto the OTA inputs,
+   and at 1.62 V and -40 C the inputs have only about 85 mV of room above
+   VGCM before the tail source leaves saturation. The pair starved, the first
+   stage's CM loop could not make up the missing fold current from its 16 µA
+   of range, and the latch settled into a second stable state with the
+   outputs near 0.6 V. Three changes went in. The OTA clamps its outputs to
+   VSS in power-down, the tail runs at half the current density of the bias
+   diode for more headroom, and the CM loop now steers 0 to 64 µA of the top
+   sources (mirror ratio four) with a fixed part of 13 µA, which also makes
+   the first-stage CM four times less sensitive to ratio errors. All 30
+   samples then gave 0.24 mV at 3 sigma, and the output CM error fell to
+   1 to 4 mV over the corners.

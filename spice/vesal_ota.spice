@@ -6,18 +6,20 @@ XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * bias input, 20 uA sunk by vesal_bias
-XMB0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* tail, 5x the input branch
-XMT TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMB0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* tail, 5x the input branch at half the density of the bias diode, for
+* headroom at 1.62 V
+XMT1 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMT2 TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * NMOS sink bias, 20 uA
-XMB1 VBN1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB1 VBN1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMB1N VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * cascode bias: diode at the cascode's density plus a 15k drop for the sink's Vds
-XMB2 VBN2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB2 VBN2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRB2 VBN2 VBN2R VSS sky130_fd_pr__res_high_po W=1 L=44
 XMB2N VBN2R VBN2R VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * output-stage replica, 1/17 of the common-source device sets the first stage's output CM
-XMB3 VREF1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB3 VREF1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMB3N VREF1 VREF1 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input pair, own n-well tied to the common source
@@ -30,11 +32,11 @@ XM4 FN VBN1 VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.58
 * cascodes, 50 uA each
 XM5 O1N VBN2 FP VSS sky130_fd_pr__nfet_01v8 W=20 L=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM6 O1P VBN2 FN VSS sky130_fd_pr__nfet_01v8 W=20 L=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* top sources, a fixed 37 uA plus 0 to 16 uA from the local CM loop
-XM7 O1N VCMB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM8 O1P VCMB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM7F O1N IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM8F O1P IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* top sources, a fixed 13 uA plus 0 to 64 uA from the local CM loop
+XM7 O1N VCMB VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM8 O1P VCMB VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM7F O1N IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
+XM8F O1P IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=21 L=1 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * first-stage CM loop: sense pair against the replica, 20 uA tail
 XMC0 CTAIL VBN1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -42,7 +44,7 @@ XMCA1 VDD O1P CTAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32
 XMCA2 VDD O1N CTAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCB1 VCMB VREF1 CTAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCB2 VCMB VREF1 CTAIL VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* diode carries half the tail, the top sources' controlled part the same
+* diode carries half the tail, the top sources' controlled part four times that
 XMCD VCMB VCMB VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output stage, 340 uA per side
@@ -66,6 +68,10 @@ XMPD5 VBN2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58
 XMPD6 VREF1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD7 O1P ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMPD8 O1N ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The outputs start from VSS too, so that the first auto-zero phase cannot carry
+* a high output CM onto the inputs.
+XMPD11 OUTP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPD12 OUTN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The inputs float through power-down. Waking with them high turns the input
 * pair off, and the auto-zero loop then holds them high through the outputs, so
 * they start from VSS. Long and narrow to keep leakage off the held charge.
