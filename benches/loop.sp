@@ -34,12 +34,9 @@ IZN 0 OUTN DC 0 AC 0
 * ADC load and sampler, bottom plates at rest
 CADCP OUTP 0 0.5p
 CADCN OUTN 0 0.5p
-XCSP1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSP2 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XRSP TOPP INP 0 sky130_fd_pr__res_high_po W=1 L=1.9
-XCSN1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSN2 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XRSN TOPN INN 0 sky130_fd_pr__res_high_po W=1 L=1.9
+.include benches/sampler.spice
+XSP INP TOPP 0 0 VCM 0 bench_sampler
+XSN INN TOPN 0 0 VCM 0 bench_sampler
 
 * DC servos for the nodes that only capacitors hold in the hold phase,
 * open above a few kilohertz. At 1 Gohm they still outweigh gmin.

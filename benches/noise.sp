@@ -37,12 +37,9 @@ VOSN GNO GN DC 0 AC 0
 CADCP OUTP 0 0.5p
 CADCN OUTN 0 0.5p
 VIN BOTP 0 DC 0 AC 0
-XCSP1 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSP2 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XRSP TOPP INP 0 sky130_fd_pr__res_high_po W=1 L=1.9
-XCSN1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSN2 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XRSN TOPN INN 0 sky130_fd_pr__res_high_po W=1 L=1.9
+.include benches/sampler.spice
+XSP INP TOPP BOTP 0 VCM 0 bench_sampler
+XSN INN TOPN 0 0 VCM 0 bench_sampler
 
 * noiseless DC servos for the capacitor-held nodes
 EGS GS 0 value={v(vgcm) + 0.5*(v(outn) - v(outp))}

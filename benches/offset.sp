@@ -26,14 +26,9 @@ CADCN OUTN 0 0.5p
 VRST RSTS 0 PULSE(0 {vdd} 12n 0.5n 0.5n 27.5n 100n)
 RRST RSTS RST 100
 VRES RES 0 {vcmb}
-XCSP1 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSP2 TOPP 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XMRSP TOPP RST RES 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSP TOPP INP 0 sky130_fd_pr__res_high_po W=1 L=1.9
-XCSN1 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSN2 TOPN 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XMRSN TOPN RST RES 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSN TOPN INN 0 sky130_fd_pr__res_high_po W=1 L=1.9
+.include benches/sampler.spice
+XSP INP TOPP 0 RST RES 0 bench_sampler
+XSN INN TOPN 0 RST RES 0 bench_sampler
 
 .tran 0.2n 1100n
 .options method=gear

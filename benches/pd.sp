@@ -31,14 +31,9 @@ VBOT BOT 0 PWL(0 0 1150n 0 1150.5n 0.4)
 RBOT BOT BOTP 50
 EBOTN BOTNS 0 BOT 0 -1
 RBOTN BOTNS BOTN 50
-XCSP1 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSP2 TOPP BOTP sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XMRSP TOPP RST RES 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSP TOPP INP 0 sky130_fd_pr__res_high_po W=1 L=1.9
-XCSN1 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSN2 TOPN BOTN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XMRSN TOPN RST RES 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRSN TOPN INN 0 sky130_fd_pr__res_high_po W=1 L=1.9
+.include benches/sampler.spice
+XSP INP TOPP BOTP RST RES 0 bench_sampler
+XSN INN TOPN BOTN RST RES 0 bench_sampler
 
 .tran 0.2n 4300n
 .options method=gear

@@ -30,11 +30,34 @@ output is OUTP - OUTN = 0.5 (INP - INN) in terms of the sampler's voltage, and
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the
-run named in the last column. Input-referred figures are output figures
-divided by the gain of 0.5.
+No block is drawn yet, so every figure below comes from the schematic.
+Input-referred figures are output figures divided by the gain of 0.5.
 
-RESULTS_TABLE
+| Row | Limit | Result, worst corner | Corners run |
+|---|---|---|---|
+| Transfer error of the whole circuit with its sequencer, tt_27 (function_tt) | at most 12 mV | 0.17 mV | tt_27 |
+| Transfer error, every corner (function) | at most 12 mV | 0.21 mV at ss_105 | all four |
+| Residual offset after auto-zero, 3 sigma of 30 samples | within ±2 mV (stretch ±1 mV) | 0.25 mV at tt_27, 0.24 mV at ss_m40 | tt_27, ss_m40 |
+| OTA offset before auto-zero, 3 sigma of 30 samples | reported | 8.2 mV at tt_27, 7.9 mV at ss_m40 | tt_27, ss_m40 |
+| Settling error 45 ns into the hold, against the 400 ns value after a zero sample | at most 0.8 mV | 0.024 mV at ss_105 | all four |
+| Memory, the same sample after +FS and after -FS | at most 0.2 mV (own row) | 0.004 mV at ss_m40 | all four |
+| OTA DC gain at mid-scale | at least 66 dB | 84.5 dB at ss_105 | all four |
+| OTA DC gain at full-scale output | at least 63 dB (own row) | 83.4 dB at ss_105 | all four |
+| Phase margin, differential loop, hold | at least 55 degrees | 84.6 degrees at ff_105 | all four |
+| Phase margin, CM loop's continuous-time path, hold | at least 45 degrees | 92.6 degrees at ff_105 | all four |
+| Phase margins in the auto-zero configuration, DM and CM | at least 55 and 45 degrees (own rows) | 70.2 and 90.8 degrees at ff_105 | all four |
+| Output CM against VCM, hold | within ±20 mV (own row) | 3.5 mV at tt_27 | all four |
+| Bias start-up to 90% of the final current | at most 0.6 µs | 0.090 µs at ss_105 | all four |
+| Wake-up, PD release to the first valid hold 45 ns old | at most 2 µs | 1.587 µs at ss_105 | all four |
+| First hold after READY against the same sample 8 cycles later | at most 0.8 mV | 0.006 mV at ss_m40 | all four |
+| Power-down current, clock running | at most 2 µA | 0.73 µA at ff_105 (0.72 µA of it charging the CLK pin) | ff_105 |
+| Active power | at most 3.6 mW | 1.89 mW at tt_27 | tt_27 |
+| Output noise, estimate | at most 350 µV (stretch) | 686 µV at ff_105, missed | all four |
+| Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | all four |
+
+All figures are from the schematic, in the full `signoff run signoff/vesal.toml`
+of 2026-12-19 on commit 6f6484c. The model, the sequencer's own benches and
+its flow are not built yet, so their rows are not measured.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the bench adds `.noise` of the hold and auto-zero configurations to the kT/C of
@@ -81,7 +104,7 @@ stands in `signoff/pending`.
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation library
 from source, runs `make test` and then `signoff run` on each configuration in
-`signoff/`. CI_TIME
+`signoff/`. On 8 cores the whole CI run took about 12 minutes in a fresh clone on 2026-12-19, most of it in the sign-off.
 
 ## Layout of the repository
 
