@@ -56,7 +56,7 @@ Input-referred figures are output figures divided by the gain of 0.5.
 | Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | all four |
 
 All figures are from the schematic, in the full `signoff run signoff/vesal.toml`
-of 2026-12-19 on commit 6f6484c. The model, the sequencer's own benches and
+of 2026-12-19 on commit 6f6484c, and the CI run on the next commits repeated them. The model, the sequencer's own benches and
 its flow are not built yet, so their rows are not measured.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
@@ -104,7 +104,7 @@ stands in `signoff/pending`.
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation library
 from source, runs `make test` and then `signoff run` on each configuration in
-`signoff/`. On 8 cores the whole CI run took about 12 minutes in a fresh clone on 2026-12-19, most of it in the sign-off.
+`signoff/`. On 8 cores the whole CI run took 666 s (11 minutes) in a fresh clone on 2026-12-19, with an empty HOME, and ended in SIGNOFF OPEN.
 
 ## Layout of the repository
 
