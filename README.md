@@ -52,11 +52,11 @@ Input-referred figures are output figures divided by the gain of 0.5.
 | First hold after READY against the same sample 8 cycles later | at most 0.8 mV | 0.006 mV at ss_m40 | all four |
 | Power-down current, clock running | at most 2 µA | 0.73 µA at ff_105 (0.72 µA of it charging the CLK pin) | ff_105 |
 | Active power | at most 3.6 mW | 1.89 mW at tt_27 | tt_27 |
-| Output noise, estimate | at most 350 µV (stretch) | 686 µV at ff_105, missed | all four |
+| Output noise, estimate | at most 350 µV (stretch) | 687 µV at ff_105, missed | all four |
 | Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | all four |
 
-All figures are from the schematic, in the full `signoff run signoff/vesal.toml`
-of 2026-12-19 on commit 6f6484c, and the CI run on the next commits repeated them. The model, the sequencer's own benches and
+All figures are from the schematic, in the `signoff run signoff/vesal.toml` that
+`.ci/run` made in a fresh clone of commit f5bf89b on 2026-12-19. The model, the sequencer's own benches and
 its flow are not built yet, so their rows are not measured.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
