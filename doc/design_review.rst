@@ -57,7 +57,8 @@ covers it. Figures quoted from those runs are in the README.
        at its first gate, and the budget splits 1.0 µA analog, 0.6 µA logic
        and 0.2 µA clock pins.
      - ``pd`` (row ``pd_current``). The bench drives BIAS_EN and RUN itself
-       until the sequencer exists as kit cells, so the row stays pending.
+       until the sequencer exists as kit cells, which stays on the pending
+       list.
    * - 6
      - Four auto-zero cycles could not clear the charge left on the CMFB
        capacitors, Cin and CL by power-down at ss_105.

@@ -2,23 +2,23 @@
 .subckt vesal_cmfb VDD VSS OUTP OUTN VCM CMC IBIAS P1 P1B P2 P2B
 
 * bias input, 20 uA sunk by vesal_bias, turned into a local sink
-XMB0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMB1 VN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMB1N VN VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMB2N VB VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMB0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA at about 0.1 uA per square
+XMB1 VN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA copy
+XMB1N VN VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ local diode
+XMB2N VB VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sinks 20 uA from the replica
 
 * load replica, 1/17 of the output stage's PMOS
-XMR VB VB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMR VB VB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ W/L 1/17 of the output stage PMOS, so VB is the CMC that gives the output current
 
 * sense capacitors, one 250 fF unit a side
-XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ one 250 fF unit, small against the 1 pF feedback network
+XCSN OUTN CMC sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ matches XCSP
 
 * refresh capacitors, Cr = Cs
-XCRP RPO RPC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XCRN RNO RNC sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCRP RPO RPC sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ Cr = Cs removes half the error a cycle
+XCRN RNO RNC sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ matches XCRP
 
-* P2 charges Cr to VCM - VB
+* P2 charges Cr to VCM - VB, 1 um switches settle 250 fF in well under a phase
 XS1N RPO P2 VCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1P RPO P2B VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2N RPC P2 VB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
