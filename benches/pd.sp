@@ -27,7 +27,7 @@ CADCN OUTN 0 0.5p
 VRST RSTS 0 PULSE(0 {vdd} 12n 0.5n 0.5n 27.5n 100n)
 RRST RSTS RST 100
 VRES RES 0 {vcmb}
-VBOT BOT 0 PWL(0 0 1150n 0 1150.5n 0.4)
+VBOT BOT 0 PWL(0 0 1250n 0 1250.5n 0.4)
 RBOT BOT BOTP 50
 EBOTN BOTNS 0 BOT 0 -1
 RBOTN BOTNS BOTN 50
