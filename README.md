@@ -50,7 +50,7 @@ Input-referred figures are output figures divided by the gain of 0.5.
 | Bias start-up to 90% of the final current | at most 0.6 µs | 0.090 µs at ss_105 | all four |
 | Wake-up, PD release to the first valid hold 45 ns old | at most 2 µs | 1.587 µs at ss_105 | all four |
 | First hold after READY against the same sample 8 cycles later | at most 0.8 mV | 0.006 mV at ss_m40 | all four |
-| Power-down current, clock running | at most 2 µA | 0.73 µA at ff_105 (0.72 µA of it charging the CLK pin) | ff_105 |
+| Power-down current, clock running | at most 2 µA | 0.73 µA at ff_105, 0.72 µA of it charging the CLK pin against the 0.2 µA that the budget gives the clock pins | ff_105 |
 | Active power | at most 3.6 mW | 1.89 mW at tt_27 | tt_27 |
 | Output noise, estimate | at most 350 µV (stretch) | 687 µV at ff_105, missed | all four |
 | Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | all four |
