@@ -2,10 +2,11 @@ top: the whole macro with its sequencer, two wake-ups and a sample pattern
 * The sequencer runs in d_cosim. PD is released at 1.01 us, samples of
 * -0.6 V stand still around the first READY so the first valid hold can be
 * compared with the same sample eight cycles later, then a pattern of full,
-* half and zero samples runs. PD rises 30 ns into a full-scale hold at
-* 6.08 us, is released at 6.51 us, and samples of +0.6 V stand around the
-* second READY. Held values are read 45 ns after P2 rises and again 3 ns after
-* the following CLK rise, the ADC's sampling edge.
+* half and zero samples runs, with the sampler's CM at VCM + 0.1 V and then
+* at VCM - 0.1 V, the edges of the input CM range. PD rises 30 ns into a
+* full-scale hold at 6.08 us, is released at 6.51 us, and samples of +0.6 V
+* stand around the second READY. Held values are read 45 ns after P2 rises
+* and again 3 ns after the following CLK rise, the ADC's sampling edge.
 
 .param fs=0.8 vcmb={0.265*vdd}
 .csparam supply={vdd}
@@ -43,7 +44,8 @@ CADCN OUTN 0 0.5p
 * sampler reset, 12 ns after CLK rises until 10 ns before it falls
 VRST RSTS 0 PULSE(0 {vdd} 12n 0.5n 0.5n 27.5n 100n)
 RRST RSTS RST 100
-VRES RES 0 {vcmb}
+* sampler CM steps between resets
+VRES RES 0 PWL(0 {vcmb} 3600n {vcmb} 3601n {vcmb+0.1} 4700n {vcmb+0.1} 4701n {vcmb-0.1} 5900n {vcmb-0.1} 5901n {vcmb})
 
 * sampler bottom plates, Vs/2 each side. The level changes 20 ns before CLK
 * falls, the plates step to it as CLK falls and return to zero 20 ns after CLK

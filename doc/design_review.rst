@@ -26,7 +26,9 @@ covers it. Figures quoted from those runs are in the README.
        replica of the output NMOS.
      - ``loop`` prints ``cm_sign`` and ``az_cm_sign`` (held to +1 by the rows
        ``cm_loop_sign`` and ``az_cm_loop_sign``) and ``stage1_cm_mv``;
-       ``top`` and ``settle`` start from power-down, far from the CM point.
+       ``top`` and ``settle`` start from power-down, far from the CM point,
+       and ``top`` runs part of its pattern with the sampler's CM at
+       VCM + 0.1 V and part at VCM - 0.1 V.
    * - 2
      - With CL = 0.5 pF the auto-zero phase left about 0.2 mV on G at the
        slowest corner, which came back about 4.5 times larger in the next
