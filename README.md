@@ -35,7 +35,7 @@ Input-referred figures are output figures divided by the gain of 0.5.
 
 | Row | Limit | Result, worst corner | Corners run |
 |---|---|---|---|
-| Transfer error of the whole circuit with its sequencer, tt_27 (function_tt) | at most 12 mV | 0.17 mV | tt_27 |
+| Transfer error of the whole circuit with its sequencer, tt_27 (function_tt) | at most 12 mV | 0.19 mV | tt_27 |
 | Transfer error, every corner (function) | at most 12 mV | 0.21 mV at ss_105 | all four |
 | Residual offset after auto-zero, 3 sigma of 30 samples | within ±2 mV (stretch ±1 mV) | 0.25 mV at tt_27, 0.24 mV at ss_m40 | tt_27, ss_m40 |
 | OTA offset before auto-zero, 3 sigma of 30 samples | reported | 8.2 mV at tt_27, 7.9 mV at ss_m40 | tt_27, ss_m40 |
@@ -51,13 +51,14 @@ Input-referred figures are output figures divided by the gain of 0.5.
 | Wake-up, PD release to the first valid hold 45 ns old | at most 2 µs | 1.587 µs at ss_105 | all four |
 | First hold after READY against the same sample 8 cycles later | at most 0.8 mV | 0.006 mV at ss_m40 | all four |
 | Power-down current, clock running | at most 2 µA | 0.73 µA at ff_105, 0.72 µA of it charging the CLK pin against the 0.2 µA that the budget gives the clock pins | ff_105 |
-| Active power | at most 3.6 mW | 1.89 mW at tt_27 | tt_27 |
+| Active power | at most 3.6 mW | 1.88 mW at tt_27 | tt_27 |
 | Output noise, estimate | at most 350 µV (stretch) | 687 µV at ff_105, missed | all four |
 | Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | all four |
 
-All figures are from the schematic, in the `signoff run signoff/vesal.toml` that
-`.ci/run` made in a fresh clone of commit f5bf89b on 2026-12-19. The model, the sequencer's own benches and
-its flow are not built yet, so their rows are not measured.
+All figures are from the schematic, in the `signoff run signoff/vesal.toml`
+that `.ci/run` made in a fresh clone of commit 15f2ae6 on 2026-12-19. The
+model, the sequencer's own benches and its flow are not built yet, so their
+rows are not measured.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the bench adds `.noise` of the hold and auto-zero configurations to the kT/C of
@@ -104,7 +105,7 @@ stands in `signoff/pending`.
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation library
 from source, runs `make test` and then `signoff run` on each configuration in
-`signoff/`. On 8 cores the whole CI run took 666 s (11 minutes) in a fresh clone on 2026-12-19, with an empty HOME, and ended in SIGNOFF OPEN.
+`signoff/`. On 8 cores the whole CI run took 709 s (12 minutes) in a fresh clone on 2026-12-19, with an empty HOME, and ended in SIGNOFF OPEN.
 
 ## Layout of the repository
 
