@@ -3,9 +3,10 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan,
 and who reported faults they could show with a failing case. A second reading
-added three cases about the pins' timing. Each finding below was fixed in the
+added three cases about the pins' timing. The failing cases are hand
+calculations on the plan, not simulations. Each finding below was fixed in the
 plan or the design with no limit eased, and the last column names the run that
-covers it. Figures quoted from those runs are in the README.
+covers it. The figures of those runs are in the README, from the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while building the design, with its cause and the
-fix that went in.
+fix that went in. The figures come from ``signoff sim`` runs of the named
+bench on the schematic, at the corner given, made while the design was built.
 
 First-stage common mode far below its reference
    The first run of the ``ota`` bench at tt_27 held the first stage's output
