@@ -8,14 +8,16 @@ renable enable_source enable 200
 
 xdut vdd 0 enable ibota ibcmfb vcm vgcm vesal_bias
 
-* core loads, the OTA and the CMFB themselves, with their inputs parked
+* core loads, the OTA and the CMFB themselves, with their inputs parked. They
+* have a supply of their own, so that vsupply measures the bias block alone.
+vload_supply vdd_load 0 {vdd}
 vibota ibota_load ibota 0
-xota vdd 0 enable vgcm vgcm ota_outp ota_outn ota_cmc ibota_load vesal_ota
+xota vdd_load 0 enable vgcm vgcm ota_outp ota_outn ota_cmc ibota_load vesal_ota
 cota_cmc ota_cmc 0 1p
 cota_outp ota_outp 0 1p
 cota_outn ota_outn 0 1p
 vibcmfb ibcmfb_load ibcmfb 0
-xcmfb vdd 0 vcm vcm vcm cmfb_cmc ibcmfb_load 0 vdd 0 vdd vesal_cmfb
+xcmfb vdd_load 0 vcm vcm vcm cmfb_cmc ibcmfb_load 0 vdd_load 0 vdd_load vesal_cmfb
 ccmfb_cmc cmfb_cmc 0 1p
 
 * switch-network stand-in
@@ -29,7 +31,7 @@ cvcm_load vcm_load 0 1p
 xvgcm_switch vgcm clock vgcm_load 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cvgcm_load vgcm_load 0 1p
 
-* dead-state copy
+* dead-state copy, with diode loads in place of the core
 * This copy is enabled from the start, and .ic holds its reference and its kick node dead
 * in the initial operating point. Only the start-up circuit can bring it up.
 vsupply2 vdd2_source 0 {vdd}
