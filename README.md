@@ -56,7 +56,7 @@ Input-referred figures are output figures divided by the gain of 0.5.
 | Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | all four |
 
 All figures are from the schematic, in the `signoff run signoff/vesal.toml`
-that `.ci/run` made in a fresh clone of commit 15f2ae6 on 2026-12-19. The
+that `.ci/run` made in a fresh clone of commit 843564e on 2026-12-19. The
 model, the sequencer's own benches and its flow are not built yet, so their
 rows are not measured.
 
@@ -105,7 +105,7 @@ stands in `signoff/pending`.
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation library
 from source, runs `make test` and then `signoff run` on each configuration in
-`signoff/`. On 8 cores the whole CI run took 709 s (12 minutes) in a fresh clone on 2026-12-19, with an empty HOME, and ended in SIGNOFF OPEN.
+`signoff/`. On 8 cores the whole CI run took 673 s (11 minutes) in a fresh clone on 2026-12-19, with an empty HOME, and ended in SIGNOFF OPEN.
 
 ## Layout of the repository
 
