@@ -25,6 +25,12 @@ XOTA VDD 0 EN GP GN OP ON CMC IBOTA vesal_ota
 XCMFB VDD 0 OUTP OUTN VCM CMC IBCMFB P1 P1B P2 P2B vesal_cmfb
 XSW VDD 0 INP INN GP GN OUTP OUTN VCM VGCM P1 P1B P1E P1EB P2 P2B vesal_switches
 
+* wire loads of the schematic blocks
+.include benches/wire_loads.spice
+XOTAW OP ON XOTA.O1P XOTA.O1N XOTA.TAIL CMC 0 vesal_ota_wires
+XCMFBW XCMFB.VB XCMFB.RPC XCMFB.RNC XCMFB.RPO XCMFB.RNO 0 vesal_cmfb_wires
+XSWW XSW.XP XSW.XN GP GN XSW.FP XSW.FN XSW.KP XSW.KN XSW.LP XSW.LN 0 vesal_switches_wires
+
 * loop breaks
 VZP OUTP OP DC 0 AC 0
 VZN OUTN ON DC 0 AC 0

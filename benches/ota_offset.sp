@@ -7,8 +7,12 @@ RVDD VDDS VDD 0.2
 VEN ENS 0 {vdd}
 REN ENS EN 100
 
+* wire loads of the schematic OTA
+.include benches/wire_loads.spice
+
 XBIAS VDD 0 EN IB NC VCM VGCM vesal_bias
 XOTA VDD 0 EN GP GN OUTP OUTN CMC IB vesal_ota
+XOTAW OUTP OUTN XOTA.O1P XOTA.O1N XOTA.TAIL CMC 0 vesal_ota_wires
 RNC NC VDD 50k
 CLP OUTP 0 1.3p
 CLN OUTN 0 1.3p

@@ -3,122 +3,122 @@
 .subckt vesal_bias VDD VSS BIAS_EN IBOTA IBCMFB VCM VGCM
 
 * enable inverter
-xinvp disable BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, five gates of load
-xinvn disable BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 0.5 for low off leakage in power-down
+XINVP DISABLE BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, five gates of load
+XINVN DISABLE BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 0.5 for low off leakage in power-down
 
 * beta multiplier
-xmp1 ndrain pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.5 uA/sq keeps pgate near 0.4 V at ss -40 C
-xmp2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xmp1
-xmn1 ndrain ngate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ moderate inversion at 10 uA
-xmn2_1 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one of eight units, 8:1 against xmn1
-xmn2_2 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2_3 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2_4 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2_5 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2_6 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2_7 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmn2_8 pgate ndrain degen VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrdegen degen VSS VSS sky130_fd_pr__res_high_po w=0.69 l=44 $ sets 10 uA at tt
+XMP1 NDRAIN PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.5 uA/sq keeps PGATE near 0.4 V at ss -40 C
+XMP2 PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMP1
+XMN1 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ moderate inversion at 10 uA
+XMN2_1 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one of eight units, 8:1 against XMN1
+XMN2_2 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2_3 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2_4 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2_5 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2_6 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2_7 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2_8 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRDEGEN DEGEN VSS VSS sky130_fd_pr__res_high_po W=0.69 L=44 $ sets 10 uA at tt
 
 * gate lift
-* The divider holds the gates of the xmn2 units 30% of Vgs above xmn1. That share of Vgs
+* The divider holds the gates of the XMN2 units 30% of Vgs above XMN1. That share of Vgs
 * falls at fast and hot corners and rises at slow and cold ones, against the PTAT/R trend.
 * A plain beta multiplier here spreads from about -30% to +40% over the corners, this one
 * from -12% to +16%.
-xrlift1 ndrain lift1 VSS sky130_fd_pr__res_high_po w=0.69 l=53 $ same unit as rbleed, 3:10
-xrlift2 lift1 lift2 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrlift3 lift2 ngate VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed1 ngate bleed1 VSS sky130_fd_pr__res_high_po w=0.69 l=53 $ 2.4 uA at tt, a quarter of the branch
-xrbleed2 bleed1 bleed2 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed3 bleed2 bleed3 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed4 bleed3 bleed4 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed5 bleed4 bleed5 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed6 bleed5 bleed6 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed7 bleed6 bleed7 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed8 bleed7 bleed8 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed9 bleed8 bleed9 VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xrbleed10 bleed9 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=53
+XRLIFT1 NDRAIN LIFT1 VSS sky130_fd_pr__res_high_po W=0.69 L=53 $ same unit as XRBLEED, 3:10
+XRLIFT2 LIFT1 LIFT2 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRLIFT3 LIFT2 NGATE VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED1 NGATE BLEED1 VSS sky130_fd_pr__res_high_po W=0.69 L=53 $ 2.4 uA at tt, a quarter of the branch
+XRBLEED2 BLEED1 BLEED2 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED3 BLEED2 BLEED3 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED4 BLEED3 BLEED4 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED5 BLEED4 BLEED5 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED6 BLEED5 BLEED6 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED7 BLEED6 BLEED7 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED8 BLEED7 BLEED8 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED9 BLEED8 BLEED9 VSS sky130_fd_pr__res_high_po W=0.69 L=53
+XRBLEED10 BLEED9 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=53
 
 * output mirror
-xmp3 mirror pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA copy
-xmp4 cascode pgate VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA for the cascode bias
-xmcb cascode cascode VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, leaves 0.13 to 0.18 V across xmm
-xmmc mirror cascode mirror_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage
-xmm mirror_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for matching
-xibota_cascode1 IBOTA cascode ibota_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units of each, 20 uA
-xibota_cascode2 IBOTA cascode ibota_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xibota_mirror1 ibota_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xibota_mirror2 ibota_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xibcmfb_cascode1 IBCMFB cascode ibcmfb_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units of each, 20 uA
-xibcmfb_cascode2 IBCMFB cascode ibcmfb_tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xibcmfb_mirror1 ibcmfb_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xibcmfb_mirror2 ibcmfb_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMP3 MIRROR PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA copy
+XMP4 CASCODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA for the cascode bias
+XMCB CASCODE CASCODE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, leaves 0.13 to 0.18 V across XMM
+XMMC MIRROR CASCODE MIRROR_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage
+XMM MIRROR_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for matching
+XIBOTA_CASCODE1 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units of each, 20 uA
+XIBOTA_CASCODE2 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XIBOTA_MIRROR1 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XIBOTA_MIRROR2 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XIBCMFB_CASCODE1 IBCMFB CASCODE IBCMFB_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units of each, 20 uA
+XIBCMFB_CASCODE2 IBCMFB CASCODE IBCMFB_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XIBCMFB_MIRROR1 IBCMFB_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XIBCMFB_MIRROR2 IBCMFB_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * power-down clamps
-xpdp pgate BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 keeps its leakage off pgate
-xpdn1 ngate disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the clamped nodes carry no current
-xpdn2 mirror disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdn3 cascode disable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDP PGATE BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 keeps its leakage off PGATE
+XPDN1 NGATE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the clamped nodes carry no current
+XPDN2 MIRROR DISABLE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDN3 CASCODE DISABLE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up
-* kick is high whenever ndrain is low, in power-down and in a dead state alike, so the
+* KICK is high whenever NDRAIN is low, in power-down and in a dead state alike, so the
 * reference restarts by itself after any collapse. Running, the pull-up leaks about 13 nA
-* at tt and 0.13 uA at ff 105 C into xsdn.
-* We tie the gate of xsup2 to VSS. With ndrain on that gate too, its channel coupled the
-* rising ndrain onto kick and lifted kick 0.26 V above VDD at ff 105 C.
-xsup1 kick_pull ndrain VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak pull-up
-xsup2 kick VSS kick_pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series resistance only
-xsdn kick ndrain VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wins once ndrain passes 0.44 to 0.52 V
-xskick pgate kick kick_tail VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, so the kick stays near the working current
-xsen kick_tail BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ blocks the kick in power-down
+* at tt and 0.13 uA at ff 105 C into XSDN.
+* We tie the gate of XSUP2 to VSS. With NDRAIN on that gate too, its channel coupled the
+* rising NDRAIN onto KICK and lifted KICK 0.26 V above VDD at ff 105 C.
+XSUP1 KICK_PULL NDRAIN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, weak pull-up
+XSUP2 KICK VSS KICK_PULL VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ series resistance only
+XSDN KICK NDRAIN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wins once NDRAIN passes 0.44 to 0.52 V
+XSKICK PGATE KICK KICK_TAIL VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, so the kick stays near the working current
+XSEN KICK_TAIL BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ blocks the kick in power-down
 
 * common-mode ladder
-xlsw ladder_top disable VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 250 Ohm, 0.4% of the ladder
-xrl34 ladder_top ladder33 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3 $ unit of 34 at 1.9 kOhm, VCM at 9 and VGCM at 3
-xrl33 ladder33 ladder32 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl32 ladder32 ladder31 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl31 ladder31 ladder30 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl30 ladder30 ladder29 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl29 ladder29 ladder28 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl28 ladder28 ladder27 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl27 ladder27 ladder26 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl26 ladder26 ladder25 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl25 ladder25 ladder24 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl24 ladder24 ladder23 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl23 ladder23 ladder22 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl22 ladder22 ladder21 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl21 ladder21 ladder20 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl20 ladder20 ladder19 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl19 ladder19 ladder18 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl18 ladder18 ladder17 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl17 ladder17 ladder16 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl16 ladder16 ladder15 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl15 ladder15 ladder14 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl14 ladder14 ladder13 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl13 ladder13 ladder12 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl12 ladder12 ladder11 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl11 ladder11 ladder10 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl10 ladder10 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl9 VCM ladder8 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl8 ladder8 ladder7 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl7 ladder7 ladder6 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl6 ladder6 ladder5 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl5 ladder5 ladder4 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl4 ladder4 VGCM VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl3 VGCM ladder2 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl2 ladder2 ladder1 VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
-xrl1 ladder1 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=15.3
+XLSW LADDER_TOP DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 250 Ohm, 0.4% of the ladder
+XRL34 LADDER_TOP LADDER33 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3 $ unit of 34 at 1.9 kOhm, VCM at 9 and VGCM at 3
+XRL33 LADDER33 LADDER32 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL32 LADDER32 LADDER31 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL31 LADDER31 LADDER30 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL30 LADDER30 LADDER29 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL29 LADDER29 LADDER28 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL28 LADDER28 LADDER27 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL27 LADDER27 LADDER26 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL26 LADDER26 LADDER25 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL25 LADDER25 LADDER24 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL24 LADDER24 LADDER23 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL23 LADDER23 LADDER22 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL22 LADDER22 LADDER21 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL21 LADDER21 LADDER20 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL20 LADDER20 LADDER19 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL19 LADDER19 LADDER18 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL18 LADDER18 LADDER17 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL17 LADDER17 LADDER16 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL16 LADDER16 LADDER15 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL15 LADDER15 LADDER14 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL14 LADDER14 LADDER13 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL13 LADDER13 LADDER12 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL12 LADDER12 LADDER11 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL11 LADDER11 LADDER10 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL10 LADDER10 VCM VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL9 VCM LADDER8 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL8 LADDER8 LADDER7 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL7 LADDER7 LADDER6 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL6 LADDER6 LADDER5 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL5 LADDER5 LADDER4 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL4 LADDER4 VGCM VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL3 VGCM LADDER2 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL2 LADDER2 LADDER1 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
+XRL1 LADDER1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
 
 * decoupling
-xcvcm1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF each, 25 ns with the ladder
-xcvcm2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcvgcm VGCM VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCVCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF each, 25 ns with the ladder
+XCVCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCVGCM VGCM VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 * estimated wire loads
-cwpgate pgate VSS 10f
-cwmirror mirror VSS 10f
-cwcascode cascode VSS 10f
-cwvcm VCM VSS 20f
-cwvgcm VGCM VSS 20f
+CWPGATE PGATE VSS 10f
+CWMIRROR MIRROR VSS 10f
+CWCASCODE CASCODE VSS 10f
+CWVCM VCM VSS 20f
+CWVGCM VGCM VSS 20f
 
 .ends vesal_bias

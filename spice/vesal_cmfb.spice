@@ -37,11 +37,4 @@ XS7N RNO P1 OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XS7P RNO P1B OUTN VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS8N RNC P1 CMC VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS8P RNC P1B CMC VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-CW1 VB VSS 5f
-CW2 RPC VSS 3f
-CW3 RNC VSS 3f
-CW4 RPO VSS 3f
-CW5 RNO VSS 3f
 .ends vesal_cmfb

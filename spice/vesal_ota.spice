@@ -16,7 +16,7 @@ XMB1 VBN1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.5
 XMB1N VBN1 VBN1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1/5 of a folding sink
 * cascode bias: diode at the cascode's density plus a 15k drop for the sink's Vds
 XMB2 VBN2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA copy
-XRB2 VBN2 VBN2R VSS sky130_fd_pr__res_high_po W=1 L=44
+XRB2 VBN2 VBN2R VSS sky130_fd_pr__res_high_po W=0.69 L=30.04 $ 14.7 kohm at a generator width
 XMB2N VBN2R VBN2R VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode density at 20 uA
 * output-stage replica, 1/17 of the common-source device sets the first stage's output CM
 XMB3 VREF1 IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 20 uA copy
@@ -55,9 +55,9 @@ XM12 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 W=120 L=0.5 ad=34.8 as=34.8 pd=240
 
 * Miller compensation with nulling resistor
 XCC1 O1N ZP sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ 0.73 pF sets GBW with the input pair gm
-XRZ1 ZP OUTP VSS sky130_fd_pr__res_high_po W=1 L=2 $ about 1 kohm, zero moved past the crossover
+XRZ1 ZP OUTP VSS sky130_fd_pr__res_high_po W=0.69 L=1.07 $ about 1 kohm, zero moved past the crossover
 XCC2 O1P ZN sky130_fd_pr__cap_mim_m3_1 W=19 L=19 $ matches XCC1
-XRZ2 ZN OUTN VSS sky130_fd_pr__res_high_po W=1 L=2 $ matches XRZ1
+XRZ2 ZN OUTN VSS sky130_fd_pr__res_high_po W=0.69 L=1.07 $ matches XRZ1
 
 * power-down clamps, small since they only need to win against leakage
 XMPD1 IBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -77,12 +77,4 @@ XMPD10 GN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.
 * a high output CM onto the inputs.
 XMPD11 OUTP ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPD12 OUTN ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-CW1 OUTP VSS 10f
-CW2 OUTN VSS 10f
-CW3 O1P VSS 5f
-CW4 O1N VSS 5f
-CW5 TAIL VSS 5f
-CW6 CMC VSS 5f
 .ends vesal_ota

@@ -72,23 +72,4 @@ XCLN1 KN LN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCLN2 KN LN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCLN3 KN LN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCLN4 KN LN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-
-* estimated wire load
-CW1 XP VSS 5f
-CW2 XN VSS 5f
-CW3 GP VSS 5f
-CW4 GN VSS 5f
-CW5 FP VSS 5f
-CW6 FN VSS 5f
-CW7 KP VSS 3f
-CW8 KN VSS 3f
-CW9 LP VSS 3f
-CW10 LN VSS 3f
-* MIM bottom plates to substrate
-CW11 XP VSS 20f
-CW12 XN VSS 20f
-CW13 FP VSS 20f
-CW14 FN VSS 20f
-CW15 LP VSS 20f
-CW16 LN VSS 20f
 .ends vesal_switches
