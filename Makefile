@@ -28,15 +28,18 @@ build/vesal_cosim.so: rtl/vesal_sequencer.sv rtl/vesal_cosim.v
 check-corner:
 	@test -n "$(CORNER_NAME)" || { echo "no corner CORNER=$(CORNER) TEMP=$(TEMP); the corners are tt 27, ss -40, ss 105 and ff 105" >&2; exit 2; }
 
-# every bench at one corner, nominal devices
+# every bench at one corner, nominal devices, side by side
+JOBS ?= $(shell nproc)
+
 sim: check-corner cosim
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER_NAME) --samples 0 || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j$(JOBS) -O $(addprefix sim-,$(BENCHES))
+
+sim-%:
+	signoff sim $(CONFIG) $* --corner $(CORNER_NAME) --samples 0 --out build/sim/$*
 
 # fixed-seed mismatch run of the offset bench
 mc: check-corner cosim
-	signoff sim $(CONFIG) offset --corner $(CORNER_NAME) --samples 30
+	signoff sim $(CONFIG) offset --corner $(CORNER_NAME) --samples 30 --out build/mc
 
 test:
 	python3 -m pytest -q tests
