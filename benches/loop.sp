@@ -31,6 +31,9 @@ XOTAW OP ON XOTA.O1P XOTA.O1N XOTA.TAIL CMC 0 vesal_ota_wires
 XCMFBW XCMFB.VB XCMFB.RPC XCMFB.RNC XCMFB.RPO XCMFB.RNO 0 vesal_cmfb_wires
 XSWW XSW.XP XSW.XN GP GN XSW.FP XSW.FN XSW.KP XSW.KN XSW.LP XSW.LN 0 vesal_switches_wires
 
+* small current step into the first stage's replica reference
+ISTEP 0 XOTA.VREF1 DC 0 PWL(0 0 100n 0 101n 1u)
+
 * loop breaks
 VZP OUTP OP DC 0 AC 0
 VZN OUTN ON DC 0 AC 0
@@ -61,6 +64,11 @@ let cm_out_mv = 1000*(0.5*(v(outp) + v(outn)) - v(vcm))
 let stage1_cm_mv = 1000*(0.5*(v(xota.o1p) + v(xota.o1n)) - v(xota.vref1))
 echo "cm_out_mv = $&cm_out_mv"
 echo "stage1_cm_mv = $&stage1_cm_mv"
+
+* first stage's CM loop: its output CM follows a step of VREF1
+tran 0.1n 600n
+let resp = 0.5*(v(xota.o1p) + v(xota.o1n))
+set stepplot = $curplot
 
 * differential loop
 alter vzp ac=1
@@ -151,5 +159,10 @@ source scripts/loopgain.ctl
 setplot $az_cmplot
 set loop = az_cm
 source scripts/loopgain.ctl
+setplot $stepplot
+let tstep = 100n
+let tend = 600n
+set step = stage1
+source scripts/step.ctl
 .endc
 .end

@@ -92,3 +92,27 @@ def test_settle_missing_input_prints_no_figure():
     figures = run("settle_missing.sp")
     assert "error_mv" not in figures
     assert "settle_ns" not in figures
+
+
+# step
+
+def test_step_known_overshoot():
+    figures = run("step_known.sp")
+    assert figures["known_step_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["known_overshoot_pct"] == pytest.approx(37.18, abs=0.3)
+
+
+def test_step_first_order_has_none():
+    assert run("step_first_order.sp")["known_overshoot_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_step_wrong_way_fails_any_limit():
+    figures = run("step_falling.sp")
+    assert figures["known_step_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["known_overshoot_pct"] == 1000
+
+
+def test_step_missing_response_prints_no_figure():
+    figures = run("step_missing.sp")
+    assert "known_overshoot_pct" not in figures
+    assert "known_step_mv" not in figures
