@@ -870,13 +870,17 @@ place_row out_n down {VSS ZP ZN OUTP OUTN} {VSS O1N O1P ENB OUTP OUTN} {
 }
 
 # top current sources, interdigitated, the bias-fed pair split in two groups
-set half_7f [expr {[lindex $size(XOTA.XM7F) 4] / 2}]
+set left_7f [expr {([lindex $size(XOTA.XM7F) 4] + 1) / 2}]
+set right_7f [expr {[lindex $size(XOTA.XM7F) 4] / 2}]
+set right_group {}
+if {$right_7f > 0} {
+    set right_group [concat {{g 2.4} {b XOTA.XM7F VDD}} [alternate XOTA.XM7F XOTA.XM8F $right_7f] {{d XOTA.XM7F VDD}}]
+}
 place_row top_p down {VSS VDD VCMB O1N O1P} {VDD VCMB IBOTA} {
     "" {
         {b XOTA.XMCD} {g 2.4}
-        {b XOTA.XM7F VDD} [alternate XOTA.XM7F XOTA.XM8F $half_7f] {d XOTA.XM7F VDD} {g 2.4}
-        {b XOTA.XM7 VDD} [alternate XOTA.XM7 XOTA.XM8] {d XOTA.XM7 VDD} {g 2.4}
-        {b XOTA.XM7F VDD} [alternate XOTA.XM7F XOTA.XM8F $half_7f] {d XOTA.XM7F VDD}
+        {b XOTA.XM7F VDD} [alternate XOTA.XM7F XOTA.XM8F $left_7f] {d XOTA.XM7F VDD} {g 2.4}
+        {b XOTA.XM7 VDD} [alternate XOTA.XM7 XOTA.XM8] {d XOTA.XM7 VDD} $right_group
     }
 }
 
@@ -975,16 +979,14 @@ cap_unit XOTA_XCC2 $cc_w $cc_l $cc_right $cc_y
 
 # switch row: P half on the left, N half mirrored on the right, G-node
 # switches innermost
-set sw_left {
-    {b XSW.XSINPP} {u XSW.XSXPP} {u XSW.XSFPP} {u XSW.XSFOPP} {u XSW.XSFOPP}
-    {u XSW.XSLPP} {u XSW.XSKPP} {u XSW.XSLVPP} {u XCMFB.XS1P} {u XCMFB.XS2P}
-    {u XCMFB.XS5P} {u XCMFB.XS6P} {g 2.5}
-    {b XSW.XSINPN} {u XSW.XSXPN} {u XSW.XSFPN} {u XSW.XSFOPN} {u XSW.XSFOPN}
-    {u XSW.XSFOPN} {u XSW.XSFOPN} {u XSW.XSFOPN} {u XSW.XSFOPN} {u XSW.XSLPN}
-    {u XSW.XSLPN} {u XSW.XSKPN} {u XSW.XSLVPN} {u XCMFB.XS1N} {u XCMFB.XS2N}
-    {u XCMFB.XS5N} {u XCMFB.XS6N} {g 2.5}
-    {b XSW.XSGPP} {g 2.5} {b XSW.XSGPN}
-}
+set sw_left [concat \
+    {{b XSW.XSINPP} {u XSW.XSXPP} {u XSW.XSFPP}} [units XSW.XSFOPP] \
+    [units XSW.XSLPP] {{u XSW.XSKPP} {u XSW.XSLVPP} {u XCMFB.XS1P} {u XCMFB.XS2P}} \
+    {{u XCMFB.XS5P} {u XCMFB.XS6P} {g 2.5}} \
+    {{b XSW.XSINPN} {u XSW.XSXPN} {u XSW.XSFPN}} [units XSW.XSFOPN] \
+    [units XSW.XSLPN] {{u XSW.XSKPN} {u XSW.XSLVPN} {u XCMFB.XS1N} {u XCMFB.XS2N}} \
+    {{u XCMFB.XS5N} {u XCMFB.XS6N} {g 2.5}} \
+    {{b XSW.XSGPP} {g 2.5} {b XSW.XSGPN}}]
 set sw_right [mirror $sw_left]
 set sw_half [row_width $sw_left]
 set sw_inner 8.0
