@@ -22,8 +22,8 @@ cota_outn ota_outn 0 1p
 vibcmfb ibcmfb_load ibcmfb 0
 xcmfb vdd_load 0 vcm vcm vcm cmfb_cmc ibcmfb_load 0 vdd_load 0 vdd_load vesal_cmfb
 ccmfb_cmc cmfb_cmc 0 1p
-xotaw ota_outp ota_outn xota.o1p xota.o1n xota.tail ota_cmc 0 vesal_ota_wires
-xcmfbw xcmfb.vb xcmfb.rpc xcmfb.rnc xcmfb.rpo xcmfb.rno 0 vesal_cmfb_wires
+xotaw ota_outp ota_outn xota.o1p xota.o1n xota.tail ota_cmc xota.zp xota.zn 0 vesal_ota_wires
+xcmfbw vcm vcm cmfb_cmc xcmfb.vb xcmfb.rpc xcmfb.rnc xcmfb.rpo xcmfb.rno 0 vesal_cmfb_wires
 
 * switch-network stand-in
 * A 1 pF capacitor is switched onto each reference at 10 MHz. It charges after release and

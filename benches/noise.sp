@@ -16,6 +16,9 @@ RVDD VDDS VDD 0.2
 VEN ENS 0 {vdd}
 REN ENS EN 100
 XBIAS VDD 0 EN IBOTA IBCMFB VCM VGCM vesal_bias
+* The beta multiplier has a second, nearly dead operating point that the
+* larger OTA's load can pull it onto at ss, -40 C, so start it near its own.
+.nodeset v(xbias.pgate)=0.6 v(xbias.ndrain)=0.8
 
 * hold phase
 VP2 P2 0 {vdd}
@@ -31,8 +34,8 @@ XSW VDD 0 INP INN GP GN OUTP OUTN VCM VGCM P1 P1B P1E P1EB P2 P2B vesal_switches
 
 * wire loads of the schematic blocks
 .include benches/wire_loads.spice
-XOTAW OUTP OUTN XOTA.O1P XOTA.O1N XOTA.TAIL CMC 0 vesal_ota_wires
-XCMFBW XCMFB.VB XCMFB.RPC XCMFB.RNC XCMFB.RPO XCMFB.RNO 0 vesal_cmfb_wires
+XOTAW OUTP OUTN XOTA.O1P XOTA.O1N XOTA.TAIL CMC XOTA.ZP XOTA.ZN 0 vesal_ota_wires
+XCMFBW OUTP OUTN CMC XCMFB.VB XCMFB.RPC XCMFB.RNC XCMFB.RPO XCMFB.RNO 0 vesal_cmfb_wires
 XSWW XSW.XP XSW.XN GP GN XSW.FP XSW.FN XSW.KP XSW.KN XSW.LP XSW.LN 0 vesal_switches_wires
 
 * probe for the gain from a voltage frozen on Cin to the output

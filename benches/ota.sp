@@ -14,7 +14,7 @@ REN ENS EN 100
 * mid-scale copy
 XBA VDD 0 EN IBA NCA1 VCMA VGCMA vesal_bias
 XA VDD 0 EN GPA GNA OPA ONA CMCA IBA vesal_ota
-XAW OPA ONA XA.O1P XA.O1N XA.TAIL CMCA 0 vesal_ota_wires
+XAW OPA ONA XA.O1P XA.O1N XA.TAIL CMCA XA.ZP XA.ZN 0 vesal_ota_wires
 RNCA1 NCA1 VDD 50k
 CLA1 OPA 0 1.3p
 CLA2 ONA 0 1.3p
@@ -22,7 +22,7 @@ CLA2 ONA 0 1.3p
 * full-scale copy
 XBB VDD 0 EN IBB NCB1 VCMB VGCMB vesal_bias
 XB VDD 0 EN GPB GNB OPB ONB CMCB IBB vesal_ota
-XBW OPB ONB XB.O1P XB.O1N XB.TAIL CMCB 0 vesal_ota_wires
+XBW OPB ONB XB.O1P XB.O1N XB.TAIL CMCB XB.ZP XB.ZN 0 vesal_ota_wires
 RNCB1 NCB1 VDD 50k
 CLB1 OPB 0 1.3p
 CLB2 ONB 0 1.3p

@@ -12,7 +12,7 @@ REN ENS EN 100
 
 XBIAS VDD 0 EN IB NC VCM VGCM vesal_bias
 XOTA VDD 0 EN GP GN OUTP OUTN CMC IB vesal_ota
-XOTAW OUTP OUTN XOTA.O1P XOTA.O1N XOTA.TAIL CMC 0 vesal_ota_wires
+XOTAW OUTP OUTN XOTA.O1P XOTA.O1N XOTA.TAIL CMC XOTA.ZP XOTA.ZN 0 vesal_ota_wires
 RNC NC VDD 50k
 CLP OUTP 0 1.3p
 CLN OUTN 0 1.3p

@@ -18,35 +18,35 @@ cellname rename (UNNAMED) vesal_core
 set sizes {
     XOTA.XMENP     p    1      0.5   1  1
     XOTA.XMENN     n    0.5    0.5   1  1
-    XOTA.XMB0      p    32     1     8  1
-    XOTA.XMT1      p    240    1     10 3
-    XOTA.XMT2      p    240    1     10 3
-    XOTA.XMB1      p    32     1     8  1
-    XOTA.XMB1N     n    12     0.5   4  1
-    XOTA.XMB2      p    32     1     8  1
+    XOTA.XMB0      p    30     1     2  1
+    XOTA.XMT1      p    150    1     5  2
+    XOTA.XMT2      p    150    1     5  2
+    XOTA.XMB1      p    30     1     2  1
+    XOTA.XMB1N     n    12     0.5   2  1
+    XOTA.XMB2      p    30     1     2  1
     XOTA.XMB2N     n    8      0.3   2  1
-    XOTA.XMB3      p    32     1     8  1
-    XOTA.XMB3N     n    6      0.5   2  1
-    XOTA.XM1       p    360    0.25  1  36
-    XOTA.XM2       p    360    0.25  1  36
-    XOTA.XM3       n    120    0.5   8  3
-    XOTA.XM4       n    120    0.5   8  3
-    XOTA.XM5       n    20     0.3   2  2
-    XOTA.XM6       n    20     0.3   2  2
-    XOTA.XM7       p    32     1     4  2
-    XOTA.XM8       p    32     1     4  2
-    XOTA.XM7F      p    15.5   1     5  2
-    XOTA.XM8F      p    15.5   1     5  2
-    XOTA.XMC0      n    12     0.5   4  1
-    XOTA.XMCA1     n    16     0.5   4  1
-    XOTA.XMCA2     n    16     0.5   4  1
-    XOTA.XMCB1     n    16     0.5   4  1
-    XOTA.XMCB2     n    16     0.5   4  1
-    XOTA.XMCD      p    8      1     2  1
-    XOTA.XM9       n    100    0.5   4  5
-    XOTA.XM10      n    100    0.5   4  5
-    XOTA.XM11      p    120    0.5   4  6
-    XOTA.XM12      p    120    0.5   4  6
+    XOTA.XMB3      p    30     1     2  1
+    XOTA.XMB3N     n    6      0.5   1  1
+    XOTA.XM1       p    240    0.25  1  20
+    XOTA.XM2       p    240    0.25  1  20
+    XOTA.XM3       n    90     0.5   5  3
+    XOTA.XM4       n    90     0.5   5  3
+    XOTA.XM5       n    20     0.3   5  1
+    XOTA.XM6       n    20     0.3   5  1
+    XOTA.XM7       p    60     1     2  2
+    XOTA.XM8       p    60     1     2  2
+    XOTA.XM7F      p    15     1     1  1
+    XOTA.XM8F      p    15     1     1  1
+    XOTA.XMC0      n    12     0.5   2  1
+    XOTA.XMCA1     n    16     0.5   2  1
+    XOTA.XMCA2     n    16     0.5   2  1
+    XOTA.XMCB1     n    16     0.5   2  1
+    XOTA.XMCB2     n    16     0.5   2  1
+    XOTA.XMCD      p    15     1     1  1
+    XOTA.XM9       n    102    0.5   1  17
+    XOTA.XM10      n    102    0.5   1  17
+    XOTA.XM11      p    119    0.5   1  17
+    XOTA.XM12      p    119    0.5   1  17
     XOTA.XMPD1     p    1      0.5   1  1
     XOTA.XMPD2     p    1      0.5   1  1
     XOTA.XMPD3     p    2      0.5   1  1
@@ -60,15 +60,15 @@ set sizes {
     XOTA.XMPD11    n    1      0.5   1  1
     XOTA.XMPD12    n    1      0.5   1  1
     XOTA.XRB2      r    0.69   30.04 1  1
-    XOTA.XRZ1      r    2.85   1.7   1  1
-    XOTA.XRZ2      r    2.85   1.7   1  1
-    XOTA.XCC1      c    28.5   28.5  1  1
-    XOTA.XCC2      c    28.5   28.5  1  1
-    XCMFB.XMB0     p    16     1     4  1
-    XCMFB.XMB1     p    16     1     4  1
-    XCMFB.XMB1N    n    12     0.5   4  1
-    XCMFB.XMB2N    n    12     0.5   4  1
-    XCMFB.XMR      p    7      0.5   2  1
+    XOTA.XRZ1      r    2.85   1.07  1  1
+    XOTA.XRZ2      r    2.85   1.07  1  1
+    XOTA.XCC1      c    25.5   25.5  1  1
+    XOTA.XCC2      c    25.5   25.5  1  1
+    XCMFB.XMB0     p    30     1     2  1
+    XCMFB.XMB1     p    30     1     2  1
+    XCMFB.XMB1N    n    12     0.5   2  1
+    XCMFB.XMB2N    n    12     0.5   2  1
+    XCMFB.XMR      p    7      0.5   1  1
     XCMFB.XS1N     n    1      0.15  1  1
     XCMFB.XS1P     p    1      0.15  1  1
     XCMFB.XS2N     n    1      0.15  1  1
@@ -91,11 +91,11 @@ set sizes {
     XSW.XSXPP      p    1      0.15  1  1
     XSW.XSFPN      n    4      0.15  1  1
     XSW.XSFPP      p    1      0.15  1  1
-    XSW.XSFOPN     n    24     0.15  1  6
-    XSW.XSFOPP     p    6      0.15  1  2
+    XSW.XSFOPN     n    24     0.15  1  4
+    XSW.XSFOPP     p    6      0.15  1  1
     XSW.XSGPN      n    1      0.15  1  1
     XSW.XSGPP      p    0.42   0.15  1  1
-    XSW.XSLPN      n    8      0.15  1  2
+    XSW.XSLPN      n    8      0.15  1  1
     XSW.XSLPP      p    2      0.15  1  1
     XSW.XSKPN      n    2      0.15  1  1
     XSW.XSKPP      p    0.42   0.15  1  1
@@ -107,11 +107,11 @@ set sizes {
     XSW.XSXNP      p    1      0.15  1  1
     XSW.XSFNN      n    4      0.15  1  1
     XSW.XSFNP      p    1      0.15  1  1
-    XSW.XSFONN     n    24     0.15  1  6
-    XSW.XSFONP     p    6      0.15  1  2
+    XSW.XSFONN     n    24     0.15  1  4
+    XSW.XSFONP     p    6      0.15  1  1
     XSW.XSGNN      n    1      0.15  1  1
     XSW.XSGNP      p    0.42   0.15  1  1
-    XSW.XSLNN      n    8      0.15  1  2
+    XSW.XSLNN      n    8      0.15  1  1
     XSW.XSLNP      p    2      0.15  1  1
     XSW.XSKNN      n    2      0.15  1  1
     XSW.XSKNP      p    0.42   0.15  1  1

@@ -2,13 +2,13 @@
 .subckt vesal_cmfb VDD VSS OUTP OUTN VCM CMC IBIAS P1 P1B P2 P2B
 
 * bias input, 20 uA sunk by vesal_bias, turned into a local sink
-XMB0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA at about 0.1 uA per square
-XMB1 VN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA copy
-XMB1N VN VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ local diode
-XMB2N VB VN VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ sinks 20 uA from the replica
+XMB0 IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=1 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 20 uA, the OTA's 15 um finger at L = 1
+XMB1 VN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 W=15 L=1 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 20 uA copy
+XMB1N VN VN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ local diode, the OTA's 6 um finger at L = 0.5
+XMB2N VB VN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sinks 20 uA from the replica
 
 * load replica, 1/17 of the output stage's PMOS
-XMR VB VB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ W/L 1/17 of the output stage PMOS, so VB is the CMC that gives the output current
+XMR VB VB VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.5 m=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one finger of the output stage PMOS, 1/17 of it, so VB is the CMC that gives the output current
 
 * sense capacitors, one 250 fF unit a side
 XCSP OUTP CMC sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ one 250 fF unit, small against the 1 pF feedback network

@@ -11,7 +11,7 @@ XSXPP XP P1B VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XSFPN FP P1 VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSFPP FP P1B VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * feedback switch, under 300 ohm at 0.65 V, ss, -40 C
-XSFOPN FP P2 OUTN VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XSFOPN FP P2 OUTN VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um as four 6 um fingers, fewer transistors than 4 um ones
 XSFOPP FP P2B OUTN VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * OTA input switch, small to keep its charge small
 XSGPN GP P1E KP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +47,7 @@ XSXNP XN P1B VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XSFNN FN P1 VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSFNP FN P1B VCM VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * feedback switch, under 300 ohm at 0.65 V, ss, -40 C
-XSFONN FN P2 OUTP VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XSFONN FN P2 OUTP VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 24 um as four 6 um fingers, fewer transistors than 4 um ones
 XSFONP FN P2B OUTP VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * OTA input switch, small to keep its charge small
 XSGNN GN P1E KN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
