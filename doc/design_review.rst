@@ -138,3 +138,84 @@ covers it. The figures of those runs are in the README, from the schematic.
      - ``phases`` prints ``hold_ns``, held by the row ``output_hold``;
        ``top`` reads every hold again 3 ns after CLK rises, inside
        ``transfer_error_mv``.
+
+Second round, before the core was drawn
+---------------------------------------
+
+A second review read the specification, the plan and the landed schematic,
+and hunted faults between the drawn core, the model and the logic. Each
+finding was checked against the project, and the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Listing ``vesal_core`` in place of its three children would leave
+       ``ota``, ``ota_offset``, ``loop``, ``noise`` and ``bias`` with unknown
+       subcircuits, and ``vesal_core``'s schematic would be incomplete for LVS.
+     - serious
+     - The children stay listed with no layout, and ``vesal_core`` is listed
+       beside them with its layout key.
+     - Every row of ``signoff/vesal.toml`` in CI_RUN, with ``vesal_core``
+       listed beside its children.
+   * - 17
+     - Dropping the estimated wire loads from the blocks, which LVS needs,
+       would leave the benches that stay on the schematic with no load on the
+       outputs, O1, TAIL, CMC and the MIM bottom plates.
+     - serious
+     - The loads moved to ``benches/wire_loads.spice``, which ``loop``,
+       ``ota``, ``ota_offset``, ``noise`` and ``bias`` attach by hierarchical
+       node name, with values taken from the extraction.
+     - ``loop``, ``ota``, ``noise`` and ``bias`` at every corner in CI_RUN.
+   * - 18
+     - signoff's ``values.csv`` calls a figure schematic whenever any block of
+       its bench is schematic, so settling on the extracted core would be
+       tagged schematic.
+     - serious
+     - The README takes each figure's source from the configuration. The
+       datasheet generator will do the same.
+     - The README's results table. The datasheet and its test are not built
+       yet and stand in ``signoff/pending``.
+   * - 19
+     - A planted layout fault rebuilt by a target that also runs LVS would
+       count as no catch, and swapping both straps of a common-centroid row
+       keeps the connectivity.
+     - serious
+     - ``make gds`` only draws and is the fault's build. The patch swaps only
+       the gate straps of one row of the input pair.
+     - The fault ``pair_gate_swap`` of ``signoff/vesal_core.toml``, caught by
+       ``lvs`` in CI_RUN.
+   * - 20
+     - The ``pd`` bench needs the sequencer's gate-level netlist, which only
+       the flow makes, and benches share no results.
+     - moderate
+     - ``.ci/run`` will build that netlist before ``signoff run``, as it
+       builds the cosimulation library.
+     - Not built yet. It stands in ``signoff/pending`` as
+       ``pd_sequencer_cells``.
+   * - 21
+     - Three OTA resistors were 1 µm wide, a width that the kit's generators
+       cannot draw.
+     - moderate
+     - ``XRB2``, ``XRZ1`` and ``XRZ2`` are 0.69 µm wide, with lengths for the
+       same resistance (30.04 and 1.07 µm).
+     - ``ota`` and ``loop`` at every corner, in CI_RUN.
+   * - 22
+     - A model fitted from the extracted core would miss a planted schematic
+       fault, and a larger Miller capacitor for noise could bring the loop
+       near its 45 MHz floor.
+     - moderate
+     - The model will fit from runs that a schematic change reaches. The noise
+       attempts sized the Miller capacitors for 47 MHz of crossover at ss_105
+       with the estimated wire loads. With the drawn core's loads the
+       crossover reads 43.9 MHz there, below the plan's 45 MHz, so settling is
+       judged directly on the extracted core at every corner.
+     - ``loop`` prints ``ugf_dm_mhz`` at every corner, ``settle`` and
+       ``core`` print the settling error on the extracted core, in CI_RUN.
+       The model stands in ``signoff/pending``.

@@ -112,3 +112,92 @@ Second common-mode lock-up, in one mismatch sample
    the first-stage CM four times less sensitive to ratio errors. All 30
    samples then gave 0.24 mV at 3 sigma, and the output CM error fell to
    1 to 4 mV over the corners.
+
+Noise attempts
+   The noise stretch row read 489 to 687 µV against 350 µV on the first
+   schematic. A breakdown at tt_27 put about half the noise power in the
+   folding sinks XM3/XM4, whose noise per gm is about 2.5 times the input
+   pair's at L = 0.5, and more than half of the hold noise above 100 MHz,
+   where the 1 kΩ nulling resistor let first-stage noise through. Three
+   attempts were made on that schematic, with every device drawn as one wide
+   transistor (see the next entry). Each was run with ``ota``, ``loop``,
+   ``noise`` and ``settle`` at the four locked corners.
+
+   1. Tail at 200 µA, input pair at 240/0.25 (twice the gm at the first
+      cut's gate area, so β held), sinks at 150 µA, Miller capacitors of
+      1.3 pF sized for 47.7 MHz of crossover at ss_105, nulling resistors of
+      0.27 kΩ. Noise 337 to 482 µV, every row met (power 2.16 mW, offset
+      0.26 mV at 3 sigma). Kept.
+   2. Tail at 300 µA, pair at 360/0.25, sinks at 200 µA, 1.6 pF. Noise 304
+      to 432 µV, but 2 of 30 offset samples at ss_m40 latched at wake-up at
+      145 and 406 mV: one fold node rose with its cascode off and the inputs
+      climbed above the pair's 0.3 V limit. Rejected.
+   3. Attempt 2 with the sinks in strong inversion (L = 2) on a bias of
+      their own. Noise 283 to 392 µV, but the first stage's CM balance spread
+      over 44 mV across the corners and the output CM missed its ±20 mV row
+      at ss_m40 and ff_105. Rejected.
+
+   Doubling the pair's width at L = 0.5 gave only 11% less noise, because its
+   gate capacitance lowered β. A Miller capacitor of 27 µm square with twice
+   the gm took ss_105's crossover to 38 to 43 MHz, below the plan's 45 MHz.
+   The output devices, the auto-zero switches and the Cf reset leave a floor
+   near 300 µV at ff_105 in this architecture.
+
+Schematic transistors did not predict the drawn ones
+   The first extraction of the drawn core held the first stage's output CM
+   at 0.21 V instead of 0.71 V, drew half the supply current and oscillated
+   differentially at about 20 MHz, while LVS matched. The schematics gave
+   each wide transistor as one device (the input pair as W = 360, L = 0.25),
+   and the layout drew it as fingers of 5 to 10 µm. The kit's models are
+   binned by the width of one finger, so one 360 µm PMOS carried 8% less
+   current than 36 fingers of 10 µm, a 240 µm tail 14% less than 30 fingers
+   of 8 µm, and mirrors whose diode and copies had different finger widths
+   were off by as much. The folded cascode's CM point rests on the balance of
+   tail, sinks and top sources, so it moved far. A schematic rewritten with
+   the layout's fingers (``W`` of one finger and ``m`` fingers) gave the
+   extracted operating point to four digits. Every core transistor is now
+   written that way, with one finger width for the devices that mirror each
+   other.
+
+Layout of the core
+   The first drawing met these, each fixed in layout/vesal_core.tcl. Guard
+   rings of different heights partly overlapped where units abutted, so
+   units now abut only with equal rings and otherwise keep a 0.6 µm gap.
+   A MIM's top plate stood 1.2 µm from the next row's bottom plate against
+   the 1.34 µm of capm.11, so the array's row pitch grew. PMOS units of
+   different heights left one-grid notches in the n-well (nwell.2a), so each
+   PMOS group now gets one well rectangle. Port labels placed where their
+   net had no metal shorted the phase ports to P1 in the extraction. A
+   Miller capacitor's top-plate wire crossed its own bottom-plate bar and
+   shorted it, so the capacitor is mirrored. The resistors extracted as a
+   generic poly because the GDS was written after switching Magic to its
+   full DRC style, which drops the resistor marker, so the GDS is written
+   first.
+
+Output CM off on finger-true devices
+   Rewritten finger by finger at the old totals, the first stage's output
+   CM sat 9 to 19 mV high and the output CM 19 to 25 mV low, which missed the
+   ±20 mV row at ss_105 and ff_105. At the fold node's 0.25 V the folding
+   sinks carry about 5% less than their ratio to the 0.68 V diode, which the
+   lumped sink's model bin had hidden, so the top sources needed about 8 µA
+   less. The fixed top sources XM7F/XM8F are now 10 µA, one 15 µm finger
+   against the diode's two, and every current in the first stage's CM
+   balance is a mirror of IBIAS with the same device type and finger.
+   10 µm fingers could give only 6.7 or 13.3 µA there, so the L = 1 PMOS
+   group moved to 15 µm fingers, which also saved 14 transistors. The first
+   stage's CM now spreads from -0.7 to +7.6 mV over the locked corners and
+   two crossed ones.
+
+Extracted gain 3.4% low
+   The first extracted runs held a full-scale sample at 0.386 V instead of
+   0.400 V per side. Magic's extraction puts 11.37 fF between the plates of
+   every drawn 11 µm MIM unit beside the capacitor device itself (its
+   metal4-over-metal3 overlap rule counts the area under the top plate), so
+   each 1 pF Cf reads 1.047 pF, while the bench sampler's units, which are
+   not drawn, had nothing of the kind. We do not know how much of that
+   capacitance is physical, and the drawn Cf was left at four 250 fF units.
+   The bench sampler now carries the same 11.37 fF per unit, so the gain is
+   again a ratio of like units, and ``benches/wire_loads.spice`` gives the
+   schematic benches the same plate capacitance on Cin, Cf and CL. A
+   ``signoff sim --schematic`` run of ``top`` or ``settle``, whose core then
+   has no plate capacitance, reads about 4.5% of gain error for that reason.

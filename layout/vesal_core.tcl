@@ -60,8 +60,8 @@ set sizes {
     XOTA.XMPD11    n    1      0.5   1  1
     XOTA.XMPD12    n    1      0.5   1  1
     XOTA.XRB2      r    0.69   30.04 1  1
-    XOTA.XRZ1      r    2.85   1.07  1  1
-    XOTA.XRZ2      r    2.85   1.07  1  1
+    XOTA.XRZ1      r    2.85   2.5   1  1
+    XOTA.XRZ2      r    2.85   2.5   1  1
     XOTA.XCC1      c    25.5   25.5  1  1
     XOTA.XCC2      c    25.5   25.5  1  1
     XCMFB.XMB0     p    30     1     2  1
