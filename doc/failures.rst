@@ -201,3 +201,13 @@ Extracted gain 3.4% low
    schematic benches the same plate capacitance on Cin, Cf and CL. A
    ``signoff sim --schematic`` run of ``top`` or ``settle``, whose core then
    has no plate capacitance, reads about 4.5% of gain error for that reason.
+
+Auto-zero margin at ss with low resistors
+   On the finger-true core the differential loop's margin in the auto-zero
+   configuration read 54.1 degrees at ss, -40 C and 54.2 degrees at ss,
+   105 C, both at 1.62 V with low resistors and capacitors, against 55
+   degrees. The 0.27 kΩ nulling resistors, shorter still at that corner, sat
+   too far below 1/gm of the output devices. They are 0.43 kΩ now (2.5 µm
+   long), which gives 58.0 degrees there and 65 to 67 degrees at the locked
+   corners, for about 1% more noise. The two corners stay as a row of their
+   own in ``signoff/vesal_crossed.toml``.
