@@ -59,7 +59,7 @@ XM11 OUTP CMC VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.5 m=17 ad=2.03 as=2.03 pd=
 XM12 OUTN CMC VDD VDD sky130_fd_pr__pfet_01v8 W=7 L=0.5 m=17 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matches XM11
 
 * Miller compensation with nulling resistor
-XCC1 O1N ZP sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 $ 1.3 pF for noise, sized for 47 MHz of beta*GBW at ss_105 against the 45 MHz floor
+XCC1 O1N ZP sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 $ 1.3 pF for noise; the hold loop still crosses at 44 MHz at ss_105 with the drawn core's loads
 XRZ1 ZP OUTP VSS sky130_fd_pr__res_high_po W=2.85 L=2.5 $ 0.43 kohm, above 1/gm of XM9 for 55 degrees in auto-zero at ss with low res and cap
 XCC2 O1P ZN sky130_fd_pr__cap_mim_m3_1 W=25.5 L=25.5 $ matches XCC1
 XRZ2 ZN OUTN VSS sky130_fd_pr__res_high_po W=2.85 L=2.5 $ matches XRZ1

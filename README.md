@@ -67,6 +67,34 @@ the feedback-capacitor reset.
 Everything that is not met or not built yet is listed, with its reason, in
 [signoff/pending](signoff/pending), which CI prints.
 
+## Layout
+
+![vesal_core layout](doc/vesal_core_layout.png)
+
+`vesal_core` (the OTA, the CMFB and the switch network with every capacitor)
+is drawn by `layout/vesal_core.tcl`, which places the kit's own device
+generators in Magic and wires them itself. It is 186.0 µm wide and 308.0 µm
+tall (57,193 µm²), passes signoff's DRC in Magic and KLayout and its netgen
+LVS, and carries 3.3 pF of extracted wiring capacitance. The bias block and
+the phase generator are not drawn yet and are simulated from their
+schematics.
+
+The capacitor array of 250 fF units sits on top, with each capacitor's P and
+N units in one column as P N N P, mirrored as N P P N, and a ring of dummy
+units. Below it the switch row has its P half on the left and the N half as
+its mirror image on the right, with the G-node switches innermost. The OTA
+and CMFB rows follow, down to the bias rows. The input pair is common
+centroid in two rows (B A A B over A B B A), in its own n-well tied to TAIL,
+with dummies at both ends. The other matched devices alternate unit by unit
+with dummies at the row ends, except Cs and Cr, which have one unit a side
+and sit in the array's centre column. The phase lines reach each switch half
+from its own outer edge, so none runs beside a G or X wire.
+
+Every core transistor is written in its schematic as one finger and a count
+(`W` of a finger, `m` fingers), exactly as drawn. The kit's models are binned
+by finger width, and a schematic with one wide device per transistor did not
+predict the drawn circuit (see `doc/failures.rst`).
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -87,34 +115,48 @@ ADC that samples on that edge.
 Two commands cover the daily work:
 
 ```
-make sim CORNER=tt TEMP=27    # every bench at one corner, nominal devices
+make sim CORNER=tt TEMP=27    # every bench at one corner, nominal devices, side by side
 make test                     # the measurement scripts against known answers
 ```
 
 `CORNER` and `TEMP` name one of the corners tt 27, ss -40, ss 105 and ff 105.
 `make mc` runs the offset bench with its 30 fixed-seed mismatch samples, and
-`make signoff` runs the whole sign-off.
+`make signoff` runs the whole sign-off. `make gds` draws the core's layout
+only, and `make layout` draws it, runs signoff's DRC (Magic and KLayout), LVS
+(netgen) and extraction on it, and renders `doc/vesal_core_layout.png`.
+`make sim`, `make mc` and `make signoff` draw the layout first, because the
+benches that run the core simulate its extraction.
 
 The project needs these tools on the path: ngspice with its XSPICE code models
-and `vlnggen`, Verilator, Python 3 with pytest, the SKY130 kit under
+and `vlnggen`, Verilator, Magic, Netgen, KLayout (and a Python with its
+`klayout` module as `$PYTHON_EXE`), Python 3 with pytest, the SKY130 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every bench
 at every corner against the specification's limits in
 `signoff/vesal.limits.toml`. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`.
 
-`.ci/run` installs what is missing, builds the sequencer's cosimulation library
-from source, runs `make test` and then `signoff run` on each configuration in
-`signoff/`. On 8 cores the whole CI run took 673 s (11 minutes) in a fresh clone on 2026-12-19, with an empty HOME, and ended in SIGNOFF OPEN.
+There are three configurations. `signoff/vesal.toml` holds every row of the
+specification and the project's own, with `vesal_core` listed with its
+layout, so that `settle`, `top`, `offset` and `pd` simulate the extracted
+core. `signoff/vesal_core.toml` checks the drawn core alone (DRC, LVS,
+extraction, and its settling with the phases and bias currents driven by the
+bench). `signoff/vesal_crossed.toml` holds the crossed corners where a row
+was once missed (see `doc/corners.rst`).
+
+`.ci/run` installs what is missing, builds the sequencer's cosimulation
+library from source, runs `make test` and `make layout`, and then
+`signoff run` on each configuration in `signoff/`. CI_TIME_LINE
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | spice/ | one block a file, then `vesal_core` and the analog top `vesal_top` that include them |
+| layout/ | the Magic Tcl script that draws `vesal_core`, and the script that renders its picture |
 | rtl/ | the sequencer and its cosimulation wrapper |
-| benches/ | one ngspice deck a bench |
+| benches/ | one ngspice deck a bench, the bench sampler and the wire loads of the schematic blocks |
 | scripts/ | measurement code that the benches source |
-| signoff/ | the sign-off configuration, the copy of the limits and the pending list |
-| tests/ | tests of the scripts, with their cases |
-| doc/ | the design review and the design failures |
+| signoff/ | the sign-off configurations, the copy of the limits and the pending list |
+| tests/ | tests of the scripts, with their cases, and the planted faults |
+| doc/ | the design review, the design failures, the crossed corners and the layout picture |
