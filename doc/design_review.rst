@@ -6,7 +6,8 @@ and who reported faults they could show with a failing case. A second reading
 added three cases about the pins' timing. The failing cases are hand
 calculations on the plan, not simulations. Each finding below was fixed in the
 plan or the design with no limit eased, and the last column names the run that
-covers it. The figures of those runs are in the README, from the schematic.
+covers it. The figures of those runs are in the README, each with its
+source.
 
 .. list-table::
    :header-rows: 1
@@ -162,8 +163,8 @@ finding was checked against the project, and the plan was fixed.
      - serious
      - The children stay listed with no layout, and ``vesal_core`` is listed
        beside them with its layout key.
-     - Every row of ``signoff/vesal.toml`` in CI_RUN, with ``vesal_core``
-       listed beside its children.
+     - Every row of ``signoff/vesal.toml`` in the CI run of 2026-12-20 on
+       commit 610017c, with ``vesal_core`` listed beside its children.
    * - 17
      - Dropping the estimated wire loads from the blocks, which LVS needs,
        would leave the benches that stay on the schematic with no load on the
@@ -172,7 +173,8 @@ finding was checked against the project, and the plan was fixed.
      - The loads moved to ``benches/wire_loads.spice``, which ``loop``,
        ``ota``, ``ota_offset``, ``noise`` and ``bias`` attach by hierarchical
        node name, with values taken from the extraction.
-     - ``loop``, ``ota``, ``noise`` and ``bias`` at every corner in CI_RUN.
+     - ``loop``, ``ota``, ``noise`` and ``bias`` at every corner in the CI run
+       of 2026-12-20 on commit 610017c.
    * - 18
      - signoff's ``values.csv`` calls a figure schematic whenever any block of
        its bench is schematic, so settling on the extracted core would be
@@ -187,10 +189,11 @@ finding was checked against the project, and the plan was fixed.
        count as no catch, and swapping both straps of a common-centroid row
        keeps the connectivity.
      - serious
-     - ``make gds`` only draws and is the fault's build. The patch swaps only
-       the gate straps of one row of the input pair.
+     - ``make gds`` only draws and is the fault's build. The patch types the
+       gate of the input device XM2 as GP in the layout script's connection
+       table, so every XM2 unit of the common-centroid pair takes XM1's gate.
      - The fault ``pair_gate_swap`` of ``signoff/vesal_core.toml``, caught by
-       ``lvs`` in CI_RUN.
+       ``lvs`` in the CI run of 2026-12-20 on commit 610017c.
    * - 20
      - The ``pd`` bench needs the sequencer's gate-level netlist, which only
        the flow makes, and benches share no results.
@@ -203,9 +206,11 @@ finding was checked against the project, and the plan was fixed.
      - Three OTA resistors were 1 µm wide, a width that the kit's generators
        cannot draw.
      - moderate
-     - ``XRB2``, ``XRZ1`` and ``XRZ2`` are 0.69 µm wide, with lengths for the
-       same resistance (30.04 and 1.07 µm).
-     - ``ota`` and ``loop`` at every corner, in CI_RUN.
+     - ``XRB2`` is 0.69 µm wide and 30.04 µm long, for the same resistance.
+       ``XRZ1`` and ``XRZ2`` went to 0.69 µm first, and are now 2.85 µm wide
+       and 2.5 µm long after the noise attempts and the crossed corners.
+     - ``ota`` and ``loop`` at every corner, in the CI run of 2026-12-20 on
+       commit 610017c.
    * - 22
      - A model fitted from the extracted core would miss a planted schematic
        fault, and a larger Miller capacitor for noise could bring the loop
@@ -214,8 +219,9 @@ finding was checked against the project, and the plan was fixed.
      - The model will fit from runs that a schematic change reaches. The noise
        attempts sized the Miller capacitors for 47 MHz of crossover at ss_105
        with the estimated wire loads. With the drawn core's loads the
-       crossover reads 43.9 MHz there, below the plan's 45 MHz, so settling is
+       crossover reads 44.3 MHz there, below the plan's 45 MHz, so settling is
        judged directly on the extracted core at every corner.
-     - ``loop`` prints ``ugf_dm_mhz`` at every corner, ``settle`` and
-       ``core`` print the settling error on the extracted core, in CI_RUN.
-       The model stands in ``signoff/pending``.
+     - ``loop`` prints ``ugf_dm_mhz`` at every corner, and ``settle`` and
+       ``core`` print the settling error on the extracted core, in the CI run
+       of 2026-12-20 on commit 610017c. The model stands in
+       ``signoff/pending``.

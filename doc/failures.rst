@@ -119,8 +119,8 @@ Noise attempts
    folding sinks XM3/XM4, whose noise per gm is about 2.5 times the input
    pair's at L = 0.5, and more than half of the hold noise above 100 MHz,
    where the 1 kΩ nulling resistor let first-stage noise through. Three
-   attempts were made on that schematic, with every device drawn as one wide
-   transistor (see the next entry). Each was run with ``ota``, ``loop``,
+   attempts were made on that schematic, with every device written as one
+   wide transistor (see the next entry). Each was run with ``ota``, ``loop``,
    ``noise`` and ``settle`` at the four locked corners.
 
    1. Tail at 200 µA, input pair at 240/0.25 (twice the gm at the first
@@ -141,7 +141,10 @@ Noise attempts
    gate capacitance lowered β. A Miller capacitor of 27 µm square with twice
    the gm took ss_105's crossover to 38 to 43 MHz, below the plan's 45 MHz.
    The output devices, the auto-zero switches and the Cf reset leave a floor
-   near 300 µV at ff_105 in this architecture.
+   near 300 µV at ff_105 in this architecture. Rewritten finger by finger,
+   with the drawn core's wire loads and the longer nulling resistors below,
+   the kept design reads 341 µV at ss_m40 to 487 µV at ff_105 in the CI run
+   of 2026-12-20 on commit 610017c, so the row stays unmet.
 
 Schematic transistors did not predict the drawn ones
    The first extraction of the drawn core held the first stage's output CM
@@ -191,8 +194,8 @@ Output CM off on finger-true devices
 Extracted gain 3.4% low
    The first extracted runs held a full-scale sample at 0.386 V instead of
    0.400 V per side. Magic's extraction puts 11.37 fF between the plates of
-   every drawn 11 µm MIM unit beside the capacitor device itself (its
-   metal4-over-metal3 overlap rule counts the area under the top plate), so
+   every drawn 11 µm MIM unit beside the capacitor device itself (about the
+   kit's metal4-over-metal3 overlap capacitance over the unit's area), so
    each 1 pF Cf reads 1.047 pF, while the bench sampler's units, which are
    not drawn, had nothing of the kind. We do not know how much of that
    capacitance is physical, and the drawn Cf was left at four 250 fF units.
@@ -206,8 +209,20 @@ Auto-zero margin at ss with low resistors
    On the finger-true core the differential loop's margin in the auto-zero
    configuration read 54.1 degrees at ss, -40 C and 54.2 degrees at ss,
    105 C, both at 1.62 V with low resistors and capacitors, against 55
-   degrees. The 0.27 kΩ nulling resistors, shorter still at that corner, sat
+   degrees. The 0.27 kΩ nulling resistors, lower still at that corner, sat
    too far below 1/gm of the output devices. They are 0.43 kΩ now (2.5 µm
    long), which gives 58.0 degrees there and 65 to 67 degrees at the locked
    corners, for about 1% more noise. The two corners stay as a row of their
    own in ``signoff/vesal_crossed.toml``.
+
+Systematic offset of the drawn core
+   With nominal devices the extracted core holds a residual offset of
+   0.62 mV at tt_27 (``offset`` bench), where the schematic gives none, and
+   the 30 mismatch samples spread about a mean of 0.37 mV. The largest
+   asymmetries that the extraction shows on the X nets lie in the capacitor
+   array's two centre gaps, where the CMFB's refresh nodes and CMC run beside
+   the X lines: X_P sees 4.1 fF to RNC where X_N sees 0.2 fF to RPC, and X_N
+   sees 8.0 fF to CMC where X_P sees 1.0 fF. Those nodes swing every phase.
+   No run has yet confirmed that they cause the offset. The binding row
+   (2 mV at 3 sigma) is met at 1.60 mV, the 1 mV stretch row is not, and the
+   gaps have not been reordered or shielded yet.

@@ -30,39 +30,70 @@ output is OUTP - OUTN = 0.5 (INP - INN) in terms of the sampler's voltage, and
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematic.
-Input-referred figures are output figures divided by the gain of 0.5.
+`vesal_core` is drawn, and the benches that run it (`top`, `settle`,
+`offset`, `pd` and `core`) simulate its extraction, with the bias block and
+the phase generator still on their schematics. The benches that open the
+core's loops (`ota`, `loop`, `noise`, `ota_offset`) and the `bias` and
+`phases` benches run the schematics, with the drawn core's wire loads from
+`benches/wire_loads.spice` attached. signoff's own table calls every figure
+"schematic" whenever any block of its bench is schematic, so the source
+column below is taken from the configuration. Input-referred figures are
+output figures divided by the gain of 0.5.
 
-| Row | Limit | Result, worst corner | Corners run |
-|---|---|---|---|
-| Transfer error of the whole circuit with its sequencer, tt_27 (function_tt) | at most 12 mV | 0.19 mV | tt_27 |
-| Transfer error, every corner (function) | at most 12 mV | 0.21 mV at ss_105 | all four |
-| Residual offset after auto-zero, 3 sigma of 30 samples | within ±2 mV (stretch ±1 mV) | 0.25 mV at tt_27, 0.24 mV at ss_m40 | tt_27, ss_m40 |
-| OTA offset before auto-zero, 3 sigma of 30 samples | reported | 8.2 mV at tt_27, 7.9 mV at ss_m40 | tt_27, ss_m40 |
-| Settling error 45 ns into the hold, against the 400 ns value after a zero sample | at most 0.8 mV | 0.024 mV at ss_105 | all four |
-| Memory, the same sample after +FS and after -FS | at most 0.2 mV (own row) | 0.004 mV at ss_m40 | all four |
-| OTA DC gain at mid-scale | at least 66 dB | 84.5 dB at ss_105 | all four |
-| OTA DC gain at full-scale output | at least 63 dB (own row) | 83.4 dB at ss_105 | all four |
-| Phase margin, differential loop, hold | at least 55 degrees | 84.6 degrees at ff_105 | all four |
-| Phase margin, CM loop's continuous-time path, hold | at least 45 degrees | 92.6 degrees at ff_105 | all four |
-| Phase margins in the auto-zero configuration, DM and CM | at least 55 and 45 degrees (own rows) | 70.2 and 90.8 degrees at ff_105 | all four |
-| Output CM against VCM, hold | within ±20 mV (own row) | 3.5 mV at tt_27 | all four |
-| Bias start-up to 90% of the final current | at most 0.6 µs | 0.090 µs at ss_105 | all four |
-| Wake-up, PD release to the first valid hold 45 ns old | at most 2 µs | 1.587 µs at ss_105 | all four |
-| First hold after READY against the same sample 8 cycles later | at most 0.8 mV | 0.006 mV at ss_m40 | all four |
-| Power-down current, clock running | at most 2 µA | 0.73 µA at ff_105, 0.72 µA of it charging the CLK pin against the 0.2 µA that the budget gives the clock pins | ff_105 |
-| Active power | at most 3.6 mW | 1.88 mW at tt_27 | tt_27 |
-| Output noise, estimate | at most 350 µV (stretch) | 687 µV at ff_105, missed | all four |
-| Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | all four |
+| Row | Limit | Result, worst corner | Source | Corners run |
+|---|---|---|---|---|
+| Transfer error of the whole circuit with its sequencer, tt_27 (function_tt) | at most 12 mV | 7.20 mV | extracted core | tt_27 |
+| Transfer error, every corner (function) | at most 12 mV | 8.36 mV at ff_105 | extracted core | all four |
+| Residual offset after auto-zero, 3 sigma of 30 samples | within ±2 mV | 1.60 mV at tt_27, 1.45 mV at ss_m40 | extracted core | tt_27, ss_m40 |
+| The same, stretch | within ±1 mV | missed, 1.60 mV | extracted core | tt_27, ss_m40 |
+| OTA offset before auto-zero, 3 sigma of 30 samples | reported | -17.4 to +21.8 mV at tt_27, pessimistic (below) | schematic | tt_27, ss_m40 |
+| Settling error 45 ns into the hold, against the 400 ns value after a zero sample | at most 0.8 mV | 0.059 mV at ss_105 | extracted core | all four |
+| The same, core alone with phases and bias currents from the bench (core_settling) | at most 0.8 mV | 0.031 mV at ss_105 | extracted core | all four |
+| Memory, the same sample after +FS and after -FS | at most 0.2 mV (own row) | 0.059 mV at ss_105 | extracted core | all four |
+| OTA DC gain at mid-scale | at least 66 dB | 88.2 dB at ff_105 | schematic | all four |
+| OTA DC gain at full-scale output | at least 63 dB (own row) | 87.5 dB at ss_105 | schematic | all four |
+| Phase margin, differential loop, hold | at least 55 degrees | 80.5 degrees at ff_105 | schematic | all four |
+| Phase margin, CM loop's continuous-time path, hold | at least 45 degrees | 90.7 degrees at ff_105 | schematic | all four |
+| Phase margins in the auto-zero configuration, DM and CM | at least 55 and 45 degrees (own rows) | 65.1 and 88.7 degrees | schematic | all four |
+| The same DM margin at ss, 1.62 V, low resistors and capacitors | at least 55 degrees (own row, crossed corners) | 58.0 degrees at 105 °C | schematic | ss_lowrc_m40, ss_lowrc_105 |
+| First stage's CM loop, overshoot after a step of its reference | at most 23% (own row, 45 degrees) | 0.67% at ff_105 | schematic | all four |
+| Output CM against VCM, hold | within ±20 mV (own row) | -8.9 mV at ss_105 | schematic | all four |
+| Bias start-up to 90% of the final current | at most 0.6 µs | 0.090 µs at ss_105 | schematic | all four |
+| Wake-up, PD release to the first valid hold 45 ns old | at most 2 µs | 1.587 µs at ss_105 | extracted core | all four |
+| First hold after READY against the same sample 8 cycles later | at most 0.8 mV | 0.179 mV at ss_105 | extracted core | all four |
+| Power-down current, clock running | at most 2 µA | 0.75 µA at ff_105 | extracted core | ff_105 |
+| Active power | at most 3.6 mW | 2.24 mW at tt_27 | extracted core | tt_27 |
+| Output noise, estimate | at most 350 µV (stretch) | missed, 341 to 487 µV | schematic | all four |
+| Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | schematic | all four |
 
-All figures are from the schematic, in the `signoff run signoff/vesal.toml`
-that `.ci/run` made in a fresh clone of commit 843564e on 2026-12-19. The
-model, the sequencer's own benches and its flow are not built yet, so their
-rows are not measured.
+All figures come from the `signoff run` of each configuration that `.ci/run`
+made in a fresh clone of commit 610017c on 2026-12-20. The model, the
+sequencer's own benches and its flow are not built yet, so their rows are not
+measured.
+
+The power-down current of 0.75 µA divides into 0.71 µA that charges the CLK
+pin and 0.03 µA of analog leakage. The sequencer's logic is still to be added
+as kit cells, and the power-down budget holds 0.6 µA for it. The first budget
+gave the clock pins only 0.2 µA.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
-the bench adds `.noise` of the hold and auto-zero configurations to the kT/C of
-the feedback-capacitor reset.
+the bench adds `.noise` of the hold and auto-zero configurations to the kT/C
+of the feedback-capacitor reset. At ff_105 the three terms are 365 µV
+(hold), 306 µV (auto-zero) and 102 µV (Cf reset), for 487 µV. Three design
+attempts lowered the total from 687 µV, and the row stays unmet (see
+`doc/failures.rst`).
+
+The OTA's offset before auto-zero is taken on its schematic, where each
+transistor is one finger with a count, so all fingers of a device share one
+mismatch draw and the figure is pessimistic. The residual offset above comes
+from the extracted core, where every finger has its own draw. With nominal
+devices the drawn core holds 0.62 mV of systematic residual offset, which is
+why the stretch row is missed (see `signoff/pending`).
+
+The hold loop's crossover, 44.3 MHz at ss_105 with the drawn core's loads,
+lies just under the 45 MHz of β·GBW that the settling budget asks. No row
+holds it, and the settling error is measured directly on the extracted
+core.
 
 Everything that is not met or not built yet is listed, with its reason, in
 [signoff/pending](signoff/pending), which CI prints.
@@ -74,7 +105,7 @@ Everything that is not met or not built yet is listed, with its reason, in
 `vesal_core` (the OTA, the CMFB and the switch network with every capacitor)
 is drawn by `layout/vesal_core.tcl`, which places the kit's own device
 generators in Magic and wires them itself. It is 186.0 µm wide and 308.0 µm
-tall (57,193 µm²), passes signoff's DRC in Magic and KLayout and its netgen
+tall (57,292 µm²), passes signoff's DRC in Magic and KLayout and its netgen
 LVS, and carries 3.3 pF of extracted wiring capacitance. The bias block and
 the phase generator are not drawn yet and are simulated from their
 schematics.
@@ -85,9 +116,9 @@ units. Below it the switch row has its P half on the left and the N half as
 its mirror image on the right, with the G-node switches innermost. The OTA
 and CMFB rows follow, down to the bias rows. The input pair is common
 centroid in two rows (B A A B over A B B A), in its own n-well tied to TAIL,
-with dummies at both ends. The other matched devices alternate unit by unit
-with dummies at the row ends, except Cs and Cr, which have one unit a side
-and sit in the array's centre column. The phase lines reach each switch half
+with dummies at both ends. The CM-loop pairs sit as B A A B, the other
+matched devices alternate unit by unit with dummies at the row ends, and Cs
+and Cr, which have one unit a side, sit in the array's centre column. The phase lines reach each switch half
 from its own outer edge, so none runs beside a G or X wire.
 
 Every core transistor is written in its schematic as one finger and a count
@@ -146,7 +177,12 @@ was once missed (see `doc/corners.rst`).
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation
 library from source, runs `make test` and `make layout`, and then
-`signoff run` on each configuration in `signoff/`. CI_TIME_LINE
+`signoff run` on each configuration in `signoff/`. On 8 cores the whole CI
+run took 1848 s (31 minutes) in a fresh clone of commit 610017c on
+2026-12-20, with an empty HOME. It ended in SIGNOFF OPEN for
+`signoff/vesal.toml` and SIGNOFF PASS for the other two configurations.
+Most of that time goes to the extracted core: `top` takes about 13 minutes a
+corner and each of the 60 offset samples about 1.3 minutes.
 
 ## Layout of the repository
 
