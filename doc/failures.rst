@@ -3,7 +3,8 @@ Design failures
 
 Each entry is a failure met while building the design, with its cause and the
 fix that went in. The figures come from ``signoff sim`` runs of the named
-bench on the schematic, at the corner given, made while the design was built.
+bench at the corner given, made while the design was built, on the schematic
+unless an entry says that it ran the extracted core.
 
 First-stage common mode far below its reference
    The first run of the ``ota`` bench at tt_27 held the first stage's output
@@ -178,18 +179,17 @@ Layout of the core
    first.
 
 Output CM off on finger-true devices
-   Rewritten finger by finger at the old totals, the first stage's output
-   CM sat 9 to 19 mV high and the output CM 19 to 25 mV low, which missed the
-   ±20 mV row at ss_105 and ff_105. At the fold node's 0.25 V the folding
-   sinks carry about 5% less than their ratio to the 0.68 V diode, which the
-   lumped sink's model bin had hidden, so the top sources needed about 8 µA
-   less. The fixed top sources XM7F/XM8F are now 10 µA, one 15 µm finger
-   against the diode's two, and every current in the first stage's CM
-   balance is a mirror of IBIAS with the same device type and finger.
-   10 µm fingers could give only 6.7 or 13.3 µA there, so the L = 1 PMOS
-   group moved to 15 µm fingers, which also saved 14 transistors. The first
-   stage's CM now spreads from -0.7 to +7.6 mV over the locked corners and
-   two crossed ones.
+   Rewritten finger by finger at the old totals, on the schematic, the first
+   stage's output CM sat 9 to 19 mV high and the output CM 19 to 25 mV low,
+   which missed the ±20 mV row at ss_105 and ff_105. At the fold node's 0.25 V
+   the folding sinks carry about 5% less than their ratio to the 0.68 V diode,
+   which the lumped sink's model bin had hidden, so the top sources needed
+   about 8 µA less. The fixed top sources XM7F/XM8F are now 10 µA, one 15 µm
+   finger against the diode's two, and every current in the first stage's CM
+   balance is a mirror of IBIAS with the same device type and finger. 10 µm
+   fingers could give only 6.7 or 13.3 µA there, so the L = 1 PMOS group moved
+   to 15 µm fingers, which also saved 14 transistors. The first stage's CM now
+   spreads from -0.7 to +7.6 mV over the locked corners and two crossed ones.
 
 Extracted gain 3.4% low
    The first extracted runs held a full-scale sample at 0.386 V instead of
@@ -206,14 +206,14 @@ Extracted gain 3.4% low
    has no plate capacitance, reads about 4.5% of gain error for that reason.
 
 Auto-zero margin at ss with low resistors
-   On the finger-true core the differential loop's margin in the auto-zero
-   configuration read 54.1 degrees at ss, -40 C and 54.2 degrees at ss,
+   On the finger-true schematic the differential loop's margin in the auto-
+   zero configuration read 54.1 degrees at ss, -40 C and 54.2 degrees at ss,
    105 C, both at 1.62 V with low resistors and capacitors, against 55
-   degrees. The 0.27 kΩ nulling resistors, lower still at that corner, sat
-   too far below 1/gm of the output devices. They are 0.43 kΩ now (2.5 µm
-   long), which gives 58.0 degrees there and 65 to 67 degrees at the locked
-   corners, for about 1% more noise. The two corners stay as a row of their
-   own in ``signoff/vesal_crossed.toml``.
+   degrees. The 0.27 kΩ nulling resistors, lower still at that corner, sat too
+   far below 1/gm of the output devices. They are 0.43 kΩ now (2.5 µm long),
+   which gives 58.0 degrees there and 65 to 67 degrees at the locked corners,
+   for about 1% more noise. The two corners stay as a row of their own in
+   ``signoff/vesal_crossed.toml``.
 
 Systematic offset of the drawn core
    With nominal devices the extracted core holds a residual offset of
