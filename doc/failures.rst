@@ -226,3 +226,13 @@ Systematic offset of the drawn core
    No run has yet confirmed that they cause the offset. The binding row
    (2 mV at 3 sigma) is met at 1.60 mV, the 1 mV stretch row is not, and the
    gaps have not been reordered or shielded yet.
+
+Loop bench on the bias block's low operating point
+   With the larger noise-attempt OTA, the ``loop`` bench's operating point
+   at ss, -40 C, 1.62 V with low resistors and capacitors landed on a second,
+   nearly dead solution of the beta multiplier (XMP1 at 2.2 µA instead of
+   12.4 µA), which put the output CM 72 mV off. A transient from that point
+   reaches the working current within 1 µs, so the circuit does not stay
+   there, but the bench's figures were wrong. ``loop`` and ``noise`` now set
+   ``.nodeset`` on the bias block's PGATE and NDRAIN near their working
+   values, and the same corner then gave a first-stage CM error of 0.0 mV.
