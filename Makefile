@@ -11,7 +11,7 @@ corner_ss_105 := ss_105
 corner_ff_105 := ff_105
 CORNER_NAME := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all cosim sim mc test signoff check-corner clean gds layout
+.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet
 
 all: cosim
 
@@ -63,5 +63,45 @@ layout: gds
 	signoff run signoff/vesal_core.toml --only drc,lvs,pex
 	$(PYTHON_EXE) layout/render.py build/gds/vesal_core.gds doc/vesal_core_layout.png
 
+# sequencer's own bench and reset test
+logic:
+	python3 scripts/logic.py
+
+# datasheet from the last `signoff run` of each configuration
+RUN ?= the sign-off run in build/signoff
+SIGNOFF_CONFIGS := signoff/vesal.toml signoff/vesal_core.toml signoff/vesal_crossed.toml
+
+datasheet:
+	python3 scripts/datasheet.py --run "$(RUN)" --out doc/datasheet.md --readme README.md $(SIGNOFF_CONFIGS)
+
 clean:
 	rm -rf build
+
+# gate-level sequencer for the pd bench, from the flow's own synthesis step
+KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+GATELEVEL := build/gatelevel
+GATELEVEL_NETLIST := $(GATELEVEL)/synth/results/sky130hd/vesal_sequencer/base/1_2_yosys.v
+
+.PHONY: gatelevel
+
+gatelevel: $(GATELEVEL)/vesal_sequencer.spice
+
+sim signoff: gatelevel
+
+# The flow gets a clean environment, because MAKEFLAGS would hand it our
+# command-line variables (CORNER among them).
+$(GATELEVEL)/vesal_sequencer.spice: rtl/vesal_sequencer.sv flow/config.mk flow/constraint.sdc flow/clock_gate.tcl flow/clock_gate_map.v scripts/gatelevel_spice.py
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+	rm -rf $(GATELEVEL)
+	mkdir -p $(GATELEVEL)/synth
+	cd $(GATELEVEL)/synth && env -u MAKEFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  WORK_HOME=$(CURDIR)/$(GATELEVEL)/synth DESIGN_CONFIG=$(CURDIR)/flow/config.mk synth > ../synth.log 2>&1 \
+	  || { tail -20 ../synth.log; exit 1; }
+	yosys -q -p "read_liberty -lib $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; read_verilog $(GATELEVEL_NETLIST); hierarchy -top vesal_sequencer; write_json $(GATELEVEL)/vesal_sequencer.json"
+	python3 scripts/gatelevel_spice.py $(GATELEVEL)/vesal_sequencer.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice vesal_sequencer $@
+
+# behavioural model, fitted at one corner
+.PHONY: model
+
+model: check-corner gds
+	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --out build/model

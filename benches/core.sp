@@ -16,7 +16,7 @@ RVDD VDDS VDD 0.2
 * enable, bias currents and references
 VEN ENS 0 PWL(0 0 151n 0 152n {vdd})
 REN ENS EN 100
-IBO IBOTA 0 PWL(0 0 151n 0 152n 20u)
+IBO IBOTA 0 PWL(0 0 151n 0 152n 22u)
 IBC IBCMFB 0 PWL(0 0 151n 0 152n 20u)
 VVCM VCMS 0 {9*vdd/34}
 RVCM VCMS VCM 1k

@@ -153,6 +153,7 @@ alter izn ac=0
 setplot $dmplot
 set loop = dm
 source scripts/loopgain.ctl
+wrdata loop_dm.txt t_db t_ph
 setplot $cmplot
 set loop = cm
 source scripts/loopgain.ctl

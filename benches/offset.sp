@@ -30,7 +30,7 @@ VRES RES 0 {vcmb}
 XSP INP TOPP 0 RST RES 0 bench_sampler
 XSN INN TOPN 0 RST RES 0 bench_sampler
 
-.tran 0.2n 1100n
+.tran 1n 1100n
 .options method=gear
 .save v(outp) v(outn) v(xdut.p2)
 

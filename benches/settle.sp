@@ -74,5 +74,10 @@ let opp_pos = 2240n
 let like_neg = 2140n
 let opp_neg = 2040n
 source scripts/settle.ctl
+
+* waveform for the datasheet, time counted from the stretched positive hold
+let since = time - tref_pos
+linearize since vd p2
+wrdata settle_wave.txt since vd p2
 .endc
 .end

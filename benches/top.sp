@@ -90,7 +90,7 @@ RBOTN BOTNS BOTN 50
 XSP INP TOPP BOTP RST RES 0 bench_sampler
 XSN INN TOPN BOTN RST RES 0 bench_sampler
 
-.tran 0.2n 9000n
+.tran 1n 9000n
 .options method=gear
 .save v(outp) v(outn) v(xdut.p2) v(clk) v(ready) v(level) i(vdd)
 
@@ -117,6 +117,13 @@ meas tran first2 find vd at=$&at
 let at = thold2 + 845n
 meas tran later2 find vd at=$&at
 let wake2 = thold2 + 45n - 6510.5n
+
+* waveform for the datasheet
+let ready = v(ready)
+set tranplot = $curplot
+linearize vd ready
+wrdata wakeup.txt vd ready
+setplot $tranplot
 
 let wakeup_us = 1e6*max(wake1, wake2)
 let ready_error_mv = 2000*max(abs(first1 - later1), abs(first2 - later2))

@@ -60,9 +60,8 @@ source.
      - PD stops the sequencer's clock at its root, ``vesal_phases`` gates CLK
        at its first gate, and the budget splits 1.0 µA analog, 0.6 µA logic
        and 0.2 µA clock pins.
-     - ``pd`` (row ``pd_current``). The bench drives BIAS_EN and RUN itself
-       until the sequencer exists as kit cells, which stays on the pending
-       list.
+     - ``pd`` (row ``pd_current``), with the synthesised sequencer as kit
+       cells and its own printed share, ``logic_ua``.
    * - 6
      - Four auto-zero cycles could not clear the charge left on the CMFB
        capacitors, Cin and CL by power-down at ss_105.
@@ -77,8 +76,9 @@ source.
      - moderate
      - PD drives the gate's enable directly, and two flops behind the gate
        synchronise the release.
-     - ``top`` (both wake-ups). The logic bench cases (release with the gate
-       closed, a short PD pulse, PD during the wake sequence) are pending.
+     - ``top`` (both wake-ups), and the ``logic`` bench's cases: releases
+       with the gate closed, PD pulses shorter than a clock, PD and RST_N at
+       every point of the wake sequence (row ``logic_bench``).
    * - 8
      - The wake-up figure stopped at READY, which a clock count sets whatever
        the analog does.
@@ -180,10 +180,13 @@ finding was checked against the project, and the plan was fixed.
        its bench is schematic, so settling on the extracted core would be
        tagged schematic.
      - serious
-     - The README takes each figure's source from the configuration. The
-       datasheet generator will do the same.
-     - The README's results table. The datasheet and its test are not built
-       yet and stand in ``signoff/pending``.
+     - ``scripts/datasheet.py`` takes each figure's source from the
+       configuration. A bench whose deck reaches a cell with a layout key is
+       tagged extracted, with the blocks that stay schematic named, the
+       model's bench is tagged model, and every other bench schematic.
+     - ``tests/test_datasheet.py``, whose case has a ``values.csv`` that says
+       schematic for ``settle`` and a datasheet that must say extracted. The
+       datasheet and the README's table of @@RUN@@.
    * - 19
      - A planted layout fault rebuilt by a target that also runs LVS would
        count as no catch, and swapping both straps of a common-centroid row
@@ -198,10 +201,10 @@ finding was checked against the project, and the plan was fixed.
      - The ``pd`` bench needs the sequencer's gate-level netlist, which only
        the flow makes, and benches share no results.
      - moderate
-     - ``.ci/run`` will build that netlist before ``signoff run``, as it
-       builds the cosimulation library.
-     - Not built yet. It stands in ``signoff/pending`` as
-       ``pd_sequencer_cells``.
+     - ``make gatelevel`` runs the flow's synthesis step and writes the
+       sequencer as a SPICE netlist of kit cells, and ``.ci/run`` runs it
+       before ``signoff run``, as it builds the cosimulation library.
+     - ``pd`` at ff_105 from a clean clone in @@RUN@@.
    * - 21
      - Three OTA resistors were 1 µm wide, a width that the kit's generators
        cannot draw.
@@ -216,12 +219,10 @@ finding was checked against the project, and the plan was fixed.
        fault, and a larger Miller capacitor for noise could bring the loop
        near its 45 MHz floor.
      - moderate
-     - The model will fit from runs that a schematic change reaches. The noise
-       attempts sized the Miller capacitors for 47 MHz of crossover at ss_105
-       with the estimated wire loads. With the drawn core's loads the
-       crossover reads 44.3 MHz there, below the plan's 45 MHz, so settling is
-       judged directly on the extracted core at every corner.
-     - ``loop`` prints ``ugf_dm_mhz`` at every corner, and ``settle`` and
-       ``core`` print the settling error on the extracted core, in the CI run
-       of 2026-12-20 on commit 610017c. The model stands in
-       ``signoff/pending``.
+     - The model fits the OTA's gain and crossover and the hold loop from the
+       schematic blocks with the drawn core's wire loads, so a schematic patch
+       reaches it. Its own row ``model_bgbw`` holds beta times GBW at 45 MHz.
+       The first fit read 43.95 MHz at ss_105, and the bias current into the
+       OTA went from 20 µA to 22 µA (``doc/failures.rst``).
+     - ``model_bgbw`` at every corner and the fault ``cc_double``, which
+       doubles the Miller capacitors and must fail that row, in @@RUN@@.

@@ -236,3 +236,31 @@ Loop bench on the bias block's low operating point
    there, but the bench's figures were wrong. ``loop`` and ``noise`` now set
    ``.nodeset`` on the bias block's PGATE and NDRAIN near their working
    values, and the same corner then gave a first-stage CM error of 0.0 mV.
+
+Top bench over its time-out in CI
+   One CI run stopped ``top`` at tt_27 after its 20-minute time-out, and
+   every row of that bench went unmeasured. On an idle machine the same run
+   took 12 min 42 s, so a loaded host had little room left. ngspice was held
+   to steps of 0.2 ns by the ``.tran`` line, although the step control only
+   needs them near the clock edges. With steps of up to 1 ns, ``top`` at
+   tt_27 took 9 min 44 s and gave the same figures to within 0.001 mV
+   (transfer error 7.2028 mV against 7.2024 mV, wake-up 1.5866 µs both), and
+   ``offset`` took 50 s a run instead of 84 s for a residual of 0.62197 mV
+   against 0.62208 mV (extracted core, nominal devices). Runs with steps of up
+   to 2 ns and 5 ns, made on a loaded machine, took 10 min 56 s each, so
+   larger steps were not pursued. ``top`` now has a 30-minute time-out.
+   ``settle`` and ``core`` keep their 0.2 ns steps, because at 1 ns their
+   sub-0.1 mV errors moved by up to 0.02 mV.
+
+Hold loop under 45 MHz at ss_105
+   The model's fit put beta times GBW of the hold loop at 43.95 MHz at
+   ss_105, under the 45 MHz that the settling budget asks of every corner,
+   and the loop bench's crossover read 44.3 MHz there. Settling itself was
+   met with a wide margin (0.059 mV against 0.8 mV on the extracted core), but
+   the budget is what keeps it so at a slower draw of the process. The bias
+   block now sinks 22 µA into the OTA instead of 20 µA, through a fifth unit
+   of its output mirror, and every OTA current follows. The loop bench then
+   read a crossover of 48.2 MHz at ss_105 and margins of at least 80.7
+   degrees (hold) and 64.5 degrees (auto-zero) at the locked corners, and
+   57.1 degrees in auto-zero at the crossed ss corners with low resistors and
+   capacitors (schematic with the drawn core's wire loads).

@@ -45,10 +45,12 @@ XMP4 CASCODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16
 XMCB CASCODE CASCODE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, leaves 0.13 to 0.18 V across XMM
 XMMC MIRROR CASCODE MIRROR_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage
 XMM MIRROR_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for matching
-XIBOTA_CASCODE1 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units of each, 20 uA
+XIBOTA_CASCODE1 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units and a fifth, 22 uA
 XIBOTA_CASCODE2 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XIBOTA_CASCODE3 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the fifth lifts beta*GBW above 45 MHz at ss 105 C
 XIBOTA_MIRROR1 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XIBOTA_MIRROR2 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XIBOTA_MIRROR3 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIBCMFB_CASCODE1 IBCMFB CASCODE IBCMFB_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units of each, 20 uA
 XIBCMFB_CASCODE2 IBCMFB CASCODE IBCMFB_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XIBCMFB_MIRROR1 IBCMFB_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,0 +1,14 @@
+// Same function as the RTL gate: a latch open while CLK is low, ANDed with CLK
+module vesal_clock_gate (
+  input  clk,
+  input  enable,
+  output gated_clk
+);
+
+  sky130_fd_sc_hd__dlclkp_1 _TECHMAP_REPLACE_ (
+    .CLK (clk),
+    .GATE(enable),
+    .GCLK(gated_clk)
+  );
+
+endmodule

@@ -1,0 +1,142 @@
+"""Write a Yosys JSON netlist of sky130_fd_sc_hd cells as a SPICE subcircuit."""
+
+import json
+import re
+import sys
+from pathlib import Path
+
+SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+CONSTANT = {"0": "VSS", "1": "VDD"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_ports(text):
+    """Port order of every .subckt in a SPICE library, continuation lines included."""
+    ports = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0].lower() != ".subckt":
+            continue
+        while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+            index += 1
+            words += lines[index][1:].split()
+        if len(words) < 2:
+            raise NetlistError(f"a .subckt line without a name: {line.strip()!r}")
+        ports[words[1]] = words[2:]
+    return ports
+
+
+def spice_name(name):
+    cleaned = re.sub(r"[^A-Za-z0-9_]", "_", name.lstrip("\\")).strip("_")
+    if not cleaned or cleaned[0].isdigit():
+        cleaned = "n" + cleaned
+    return cleaned
+
+
+def net_names(module):
+    """A SPICE net name for every bit: the port's, else a visible wire's, else bit<N>."""
+    names = {}
+    used = {"VDD", "VSS"}
+
+    def claim(bit, name):
+        if bit in names or not isinstance(bit, int):
+            return
+        name = spice_name(name)
+        candidate, suffix = name, 1
+        while candidate.upper() in used:
+            suffix += 1
+            candidate = f"{name}_{suffix}"
+        used.add(candidate.upper())
+        names[bit] = candidate
+
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            claim(bit, port if len(bits) == 1 else f"{port}_{index}")
+    for wire, info in sorted(module.get("netnames", {}).items()):
+        if info.get("hide_name"):
+            continue
+        bits = info["bits"]
+        for index, bit in enumerate(bits):
+            claim(bit, wire if len(bits) == 1 else f"{wire}_{index}")
+    for cell in module.get("cells", {}).values():
+        for bits in cell.get("connections", {}).values():
+            for bit in bits:
+                claim(bit, f"bit{bit}")
+    return names
+
+
+def convert(netlist, kit, top):
+    modules = netlist.get("modules", {})
+    if top not in modules:
+        raise NetlistError(f"the netlist has no module {top}")
+    module = modules[top]
+    names = net_names(module)
+
+    def net(bit):
+        if isinstance(bit, str):
+            if bit not in CONSTANT:
+                raise NetlistError(f"undriven bit {bit!r} in the netlist")
+            return CONSTANT[bit]
+        return names[bit]
+
+    ports = []
+    for port, info in module["ports"].items():
+        ports += [net(bit) for bit in info["bits"]]
+
+    lines = [f".subckt {top} VDD VSS {' '.join(ports)}"]
+    for number, (instance, cell) in enumerate(module.get("cells", {}).items(), 1):
+        kind = cell["type"]
+        if kind not in kit:
+            raise NetlistError(f"{instance}: cell {kind} is not in the kit's SPICE")
+        connections = cell.get("connections", {})
+        directions = dict(cell.get("port_directions", {}))
+        for pin, info in modules.get(kind, {}).get("ports", {}).items():
+            directions.setdefault(pin, info.get("direction"))
+        unknown = set(connections) - set(kit[kind])
+        if unknown:
+            raise NetlistError(f"{instance}: {kind} has no pin {', '.join(sorted(unknown))}")
+        nodes = []
+        for pin in kit[kind]:
+            if pin in SUPPLY:
+                nodes.append(SUPPLY[pin])
+            elif pin in connections:
+                bits = connections[pin]
+                if len(bits) != 1:
+                    raise NetlistError(f"{instance}: pin {pin} has {len(bits)} bits")
+                nodes.append(net(bits[0]))
+            elif directions.get(pin) == "output":
+                nodes.append(f"unconnected_{number}_{pin}")
+            else:
+                raise NetlistError(f"{instance}: input {pin} of {kind} is not connected")
+        lines.append(f"X{number} {' '.join(nodes)} {kind}")
+    lines.append(f".ends {top}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: gatelevel_spice.py NETLIST.json KIT.spice TOP OUTPUT.spice", file=sys.stderr)
+        return 2
+    netlist_path, kit_path, top, output = (Path(argv[1]), Path(argv[2]), argv[3], Path(argv[4]))
+    try:
+        netlist = json.loads(netlist_path.read_text())
+        kit = kit_ports(kit_path.read_text())
+        body = convert(netlist, kit, top)
+    except (OSError, json.JSONDecodeError, KeyError, NetlistError) as error:
+        print(f"gatelevel_spice: {error}", file=sys.stderr)
+        return 1
+    header = (f"* {top}: gate-level netlist of sky130_fd_sc_hd cells\n"
+              f"* Generated by scripts/gatelevel_spice.py from {netlist_path.name}; do not edit.\n")
+    partial = output.with_name(output.name + ".partial")
+    partial.write_text(header + body)
+    partial.replace(output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,4 @@
+* block a
+.subckt blocka A B
+R1 A B 1k
+.ends

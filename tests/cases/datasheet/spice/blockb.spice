@@ -1,0 +1,4 @@
+* block b
+.subckt blockb A B
+R1 A B 1k
+.ends

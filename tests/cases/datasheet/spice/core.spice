@@ -1,0 +1,4 @@
+* core, drawn
+.subckt core A B
+XB A B blockb
+.ends

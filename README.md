@@ -35,65 +35,38 @@ output is OUTP - OUTN = 0.5 (INP - INN) in terms of the sampler's voltage, and
 the phase generator still on their schematics. The benches that open the
 core's loops (`ota`, `loop`, `noise`, `ota_offset`) and the `bias` and
 `phases` benches run the schematics, with the drawn core's wire loads from
-`benches/wire_loads.spice` attached. signoff's own table calls every figure
-"schematic" whenever any block of its bench is schematic, so the source
-column below is taken from the configuration. Input-referred figures are
-output figures divided by the gain of 0.5.
+`benches/wire_loads.spice` attached. The `model` bench fits the behavioural
+model at each corner and compares its settling time with a transistor run of
+the extracted core. `logic` runs the sequencer's RTL, and `flow` routes the
+sequencer with the kit's standard cells. signoff's own table calls every
+figure "schematic" whenever any block of its bench is schematic, so the
+source column below is taken from the configuration. Input-referred figures
+are output figures divided by the gain of 0.5.
 
-| Row | Limit | Result, worst corner | Source | Corners run |
-|---|---|---|---|---|
-| Transfer error of the whole circuit with its sequencer, tt_27 (function_tt) | at most 12 mV | 7.20 mV | extracted core | tt_27 |
-| Transfer error, every corner (function) | at most 12 mV | 8.36 mV at ff_105 | extracted core | all four |
-| Residual offset after auto-zero, 3 sigma of 30 samples | within ±2 mV | 1.60 mV at tt_27, 1.45 mV at ss_m40 | extracted core | tt_27, ss_m40 |
-| The same, stretch | within ±1 mV | missed, 1.60 mV | extracted core | tt_27, ss_m40 |
-| OTA offset before auto-zero, 3 sigma of 30 samples | reported | -17.4 to +21.8 mV at tt_27, pessimistic (below) | schematic | tt_27, ss_m40 |
-| Settling error 45 ns into the hold, against the 400 ns value after a zero sample | at most 0.8 mV | 0.059 mV at ss_105 | extracted core | all four |
-| The same, core alone with phases and bias currents from the bench (core_settling) | at most 0.8 mV | 0.031 mV at ss_105 | extracted core | all four |
-| Memory, the same sample after +FS and after -FS | at most 0.2 mV (own row) | 0.059 mV at ss_105 | extracted core | all four |
-| OTA DC gain at mid-scale | at least 66 dB | 88.2 dB at ff_105 | schematic | all four |
-| OTA DC gain at full-scale output | at least 63 dB (own row) | 87.5 dB at ss_105 | schematic | all four |
-| Phase margin, differential loop, hold | at least 55 degrees | 80.5 degrees at ff_105 | schematic | all four |
-| Phase margin, CM loop's continuous-time path, hold | at least 45 degrees | 90.7 degrees at ff_105 | schematic | all four |
-| Phase margins in the auto-zero configuration, DM and CM | at least 55 and 45 degrees (own rows) | 65.1 and 88.7 degrees | schematic | all four |
-| The same DM margin at ss, 1.62 V, low resistors and capacitors | at least 55 degrees (own row, crossed corners) | 58.0 degrees at 105 °C | schematic | ss_lowrc_m40, ss_lowrc_105 |
-| First stage's CM loop, overshoot after a step of its reference | at most 23% (own row, 45 degrees) | 0.67% at ff_105 | schematic | all four |
-| Output CM against VCM, hold | within ±20 mV (own row) | -8.9 mV at ss_105 | schematic | all four |
-| Bias start-up to 90% of the final current | at most 0.6 µs | 0.090 µs at ss_105 | schematic | all four |
-| Wake-up, PD release to the first valid hold 45 ns old | at most 2 µs | 1.587 µs at ss_105 | extracted core | all four |
-| First hold after READY against the same sample 8 cycles later | at most 0.8 mV | 0.179 mV at ss_105 | extracted core | all four |
-| Power-down current, clock running | at most 2 µA | 0.75 µA at ff_105 | extracted core | ff_105 |
-| Active power | at most 3.6 mW | 2.24 mW at tt_27 | extracted core | tt_27 |
-| Output noise, estimate | at most 350 µV (stretch) | missed, 341 to 487 µV | schematic | all four |
-| Output hold time after CLK rises | at least 3 ns (own row) | 3.36 ns at ff_105 | schematic | all four |
+The table below is the one in the [datasheet](doc/datasheet.md), which also
+has the pins, the timing and the main curves.
 
-All figures come from the `signoff run` of each configuration that `.ci/run`
-made in a fresh clone of commit 610017c on 2026-12-20. The model, the
-sequencer's own benches and its flow are not built yet, so their rows are not
-measured.
+<!-- rows from scripts/datasheet.py -->
+<!-- end of rows -->
 
-The power-down current of 0.75 µA divides into 0.71 µA that charges the CLK
-pin and 0.03 µA of analog leakage. The sequencer's logic is still to be added
-as kit cells, and the power-down budget holds 0.6 µA for it. The first budget
-gave the clock pins only 0.2 µA.
+@@POWERDOWN@@
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the bench adds `.noise` of the hold and auto-zero configurations to the kT/C
-of the feedback-capacitor reset. At ff_105 the three terms are 365 µV
-(hold), 306 µV (auto-zero) and 102 µV (Cf reset), for 487 µV. Three design
-attempts lowered the total from 687 µV, and the row stays unmet (see
-`doc/failures.rst`).
+of the feedback-capacitor reset. @@NOISE@@ Three design attempts lowered the
+total from 687 µV, and the row stays unmet (see `doc/failures.rst`).
 
 The OTA's offset before auto-zero is taken on its schematic, where each
 transistor is one finger with a count, so all fingers of a device share one
 mismatch draw and the figure is pessimistic. The residual offset above comes
-from the extracted core, where every finger has its own draw. With nominal
-devices the drawn core holds 0.62 mV of systematic residual offset, which is
-why the stretch row is missed (see `signoff/pending`).
+from the extracted core, where every finger has its own draw. @@OFFSET@@
 
-The hold loop's crossover, 44.3 MHz at ss_105 with the drawn core's loads,
-lies just under the 45 MHz of β·GBW that the settling budget asks. No row
-holds it, and the settling error is measured directly on the extracted
-core.
+The model's SNDR is reported from the model only, over 4096 held samples of a
+sine 0.5 dB below full scale. It holds the fitted static gain error, the
+settling of the hold phase, the residual offset, the memory of the last
+sample and the three noise terms. Its settling time is compared with the
+transistors at tt_27 only, as the specification asks, and it prints the same
+comparison at the other corners.
 
 Everything that is not met or not built yet is listed, with its reason, in
 [signoff/pending](signoff/pending), which CI prints.
@@ -147,7 +120,7 @@ Two commands cover the daily work:
 
 ```
 make sim CORNER=tt TEMP=27    # every bench at one corner, nominal devices, side by side
-make test                     # the measurement scripts against known answers
+make test                     # the measurement scripts and the model against known answers
 ```
 
 `CORNER` and `TEMP` name one of the corners tt 27, ss -40, ss 105 and ff 105.
@@ -158,14 +131,24 @@ only, and `make layout` draws it, runs signoff's DRC (Magic and KLayout), LVS
 `make sim`, `make mc` and `make signoff` draw the layout first, because the
 benches that run the core simulate its extraction.
 
+`make model CORNER=tt TEMP=27` fits the behavioural model at one corner from
+its own block runs and prints its figures. `make logic` runs the sequencer's
+self-checking bench (Icarus and Verilator) and its reset test (Icarus).
+`make gatelevel` synthesises the sequencer with the flow's own synthesis step
+and writes it as a SPICE netlist of kit cells for the `pd` bench, and
+`flow/run.sh WORK` takes it through the kit's stock OpenROAD flow on sky130hd
+in the folder WORK. `make datasheet` builds `doc/datasheet.md`, its plots and
+the results table above from the last `signoff run` of each configuration.
+
 The project needs these tools on the path: ngspice with its XSPICE code models
-and `vlnggen`, Verilator, Magic, Netgen, KLayout (and a Python with its
-`klayout` module as `$PYTHON_EXE`), Python 3 with pytest, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` judges every bench
-at every corner against the specification's limits in
-`signoff/vesal.limits.toml`. Its last line is the verdict, and only
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`.
+and `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout (and a
+Python with its `klayout` module as `$PYTHON_EXE`), Python 3 with pytest,
+NumPy and Matplotlib, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command. `signoff` judges every bench at every corner against the
+specification's limits in `signoff/vesal.limits.toml`. Its last line is the
+verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed stands in `signoff/pending`.
 
 There are three configurations. `signoff/vesal.toml` holds every row of the
 specification and the project's own, with `vesal_core` listed with its
@@ -175,14 +158,18 @@ extraction, and its settling with the phases and bias currents driven by the
 bench). `signoff/vesal_crossed.toml` holds the crossed corners where a row
 was once missed (see `doc/corners.rst`).
 
+Four planted faults show that the checks can fail. `startup_dead` moves the
+start-up device's gate in the bias block and must fail the start-up row,
+`cc_double` doubles the Miller capacitors of the OTA's schematic and must
+fail the model's beta times GBW row, and `ready_early` raises READY one clock
+early and must fail the sequencer's bench, all in `signoff/vesal.toml`.
+`pair_gate_swap` in `signoff/vesal_core.toml` ties one device of the input
+pair to the wrong gate in the layout script and must fail LVS.
+
 `.ci/run` installs what is missing, builds the sequencer's cosimulation
-library from source, runs `make test` and `make layout`, and then
-`signoff run` on each configuration in `signoff/`. On 8 cores the whole CI
-run took 1848 s (31 minutes) in a fresh clone of commit 610017c on
-2026-12-20, with an empty HOME. It ended in SIGNOFF OPEN for
-`signoff/vesal.toml` and SIGNOFF PASS for the other two configurations.
-Most of that time goes to the extracted core: `top` takes about 13 minutes a
-corner and each of the 60 offset samples about 1.3 minutes.
+library and its gate-level netlist from source, runs `make test` and
+`make layout`, then `signoff run` on each configuration in `signoff/`, and
+last `make datasheet`. @@CITIME@@
 
 ## Layout of the repository
 
@@ -191,8 +178,10 @@ corner and each of the 60 offset samples about 1.3 minutes.
 | spice/ | one block a file, then `vesal_core` and the analog top `vesal_top` that include them |
 | layout/ | the Magic Tcl script that draws `vesal_core`, and the script that renders its picture |
 | rtl/ | the sequencer and its cosimulation wrapper |
-| benches/ | one ngspice deck a bench, the bench sampler and the wire loads of the schematic blocks |
-| scripts/ | measurement code that the benches source |
+| benches/ | one ngspice deck a bench, the bench sampler, the wire loads of the schematic blocks, and the sequencer's SystemVerilog bench and reset test |
+| scripts/ | measurement code that the benches source, the sequencer's bench runner, the flow's figures, the gate-level netlist writer and the datasheet generator |
+| model/ | the behavioural model, its command bench and its block decks |
+| flow/ | the sequencer's OpenROAD configuration and its script |
 | signoff/ | the sign-off configurations, the copy of the limits and the pending list |
-| tests/ | tests of the scripts, with their cases, and the planted faults |
-| doc/ | the design review, the design failures, the crossed corners and the layout picture |
+| tests/ | tests of the scripts and the model, with their cases, and the planted faults |
+| doc/ | the datasheet with its template and plots, the design review, the design failures, the crossed corners and the layout picture |

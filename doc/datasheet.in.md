@@ -1,0 +1,88 @@
+# VESAL datasheet
+
+{generated}
+
+VESAL is an auto-zeroed switched-capacitor analog latch, a hard macro on
+SKY130 for the lane-monitor path of an optical-link transceiver. A passive
+charge-sharing sampler delivers a differential charge sample every 100 ns.
+VESAL moves that charge onto 1 pF MIM feedback capacitors and holds the
+result for the monitor ADC, with the OTA's offset stored on the input
+capacitors in the phase before. Between bursts it powers down, and its
+sequencer wakes it on a fixed schedule and raises READY once the held output
+is valid.
+
+The held output is OUTP - OUTN = 0.5 (INP - INN), where INP - INN is the
+voltage that the sample's charge gives on the sampler's 0.5 pF per side. Full
+scale is 0.8 V differential at the input and 0.4 V at the output.
+Input-referred figures below are output figures divided by 0.5.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one domain |
+| CLK | input | 10 MHz, 50% duty |
+| PD | input | power-down request, asynchronous, high is off |
+| RST_N | input | sequencer reset, asynchronous, low is reset |
+| INP, INN | analog input | sampler charge, common mode VCM ± 0.1 V, where VCM is 0.265 VDD |
+| OUTP, OUTN | analog output | held sample |
+| READY | output | high once the latch holds settled samples |
+
+## Timing
+
+CLK high is the auto-zero phase P1, and CLK low is the hold phase P2. The
+sampler must hold its charge from CLK falling until 10 ns after CLK rises.
+The output is valid from 45 ns after P2 rises until 3 ns after the next CLK
+rise, and the ADC samples it on that rising edge. The first hold phase that
+starts after READY rises is valid.
+
+| Parameter | Value |
+|---|---|
+| P2 rise after CLK falls | at most 3 ns (row p2_rise) |
+| Output valid after P2 rises | 45 ns (row settling) |
+| Output hold after CLK rises | at least 3 ns (row output_hold) |
+| Wake-up, PD released to the first valid hold 45 ns old | at most 2 µs (row wakeup) |
+| READY after BIAS_EN and RUN rise | 12 whole clock cycles |
+
+PD is asynchronous. It returns the macro to power-down at once and stops the
+sequencer's clock. After PD falls, two flip-flops synchronise the release,
+then the bias and the phases start together, and the switch network and the
+CMFB are refreshed for 12 cycles before READY rises.
+
+## Operating conditions
+
+Every row holds at these corners unless its entry says otherwise. The
+mismatch rows run 30 fixed-seed samples at tt_27 and ss_m40.
+
+{corners}
+
+## Characteristics
+
+Each figure names its source. "extracted" means that the bench simulated the
+Magic extraction of the drawn `vesal_core`, with the blocks in parentheses
+still simulated from their schematics. "schematic" means the hand-written
+netlists with the drawn core's wire loads. "model" means the Python model,
+fitted at the same corner from block simulations that its own bench runs.
+Margins are the distance to the nearer limit.
+
+{rows}
+
+## Curves
+
+{plots}
+
+## Layout
+
+![vesal_core layout](vesal_core_layout.png)
+
+*vesal_core (the OTA, the CMFB and the switch network with every capacitor),
+186.0 µm by 308.0 µm.*
+
+## Open items
+
+Rows that are missed or parts that are not built yet, from the project's
+pending list.
+
+| Item | Reason |
+|---|---|
+{pending}

@@ -1,0 +1,8 @@
+# mini
+{generated}
+{corners}
+{rows}
+{plots}
+| Item | Reason |
+|---|---|
+{pending}
