@@ -139,3 +139,13 @@ locked corners instead. ``bias`` and ``phases`` were not changed by the
 rewrite. ``settle`` ran on the finger-true schematic at sf_m40 (0.0056 mV)
 and fs_105 (0.0096 mV) before the resistor change, and not at the other
 crossed corners.
+
+After the bias current
+----------------------
+
+The bias current into the OTA later went from 20 µA to 22 µA (see
+``doc/failures.rst``, "Hold loop under 45 MHz at ss_105"). ``loop`` then
+read, on the schematic with the drawn core's wire loads, a differential
+auto-zero margin of 58.5 degrees at ss_lowrc_m40 and 57.1 degrees at
+ss_lowrc_105, and at ff_highrc_105 a hold-loop crossover of 45.4 MHz with a
+margin of 84.7 degrees. The other crossed corners were not run again.

@@ -216,16 +216,57 @@ Auto-zero margin at ss with low resistors
    ``signoff/vesal_crossed.toml``.
 
 Systematic offset of the drawn core
-   With nominal devices the extracted core holds a residual offset of
+   With nominal devices the extracted core held a residual offset of
    0.62 mV at tt_27 (``offset`` bench), where the schematic gives none, and
-   the 30 mismatch samples spread about a mean of 0.37 mV. The largest
-   asymmetries that the extraction shows on the X nets lie in the capacitor
-   array's two centre gaps, where the CMFB's refresh nodes and CMC run beside
-   the X lines: X_P sees 4.1 fF to RNC where X_N sees 0.2 fF to RPC, and X_N
-   sees 8.0 fF to CMC where X_P sees 1.0 fF. Those nodes swing every phase.
-   No run has yet confirmed that they cause the offset. The binding row
-   (2 mV at 3 sigma) is met at 1.60 mV, the 1 mV stretch row is not, and the
-   gaps have not been reordered or shielded yet.
+   30 mismatch samples gave 1.60 mV at 3 sigma about a mean of 0.37 mV. We
+   found the cause by editing copies of the extracted netlist in the
+   bench's own deck. With every coupling capacitor set to the mean of itself
+   and its mirror image the offset fell to 0.000 mV, and with only the X
+   nets' couplings balanced it fell to 0.026 mV. The largest term was not in
+   the capacitor array but in the channel above the switch row, where the
+   K_N track ran beside X_P over about 110 µm (9.2 fF, against 0.3 fF from
+   K_P to X_N). Balancing that pair alone moved the offset by -0.81 mV. The
+   centre gaps mattered less. Balancing X_N to CMC moved it by +0.10 mV and
+   X_P to RNC by -0.08 mV. The same couplings set most of the spread. K and
+   X move in common mode every phase by an amount that depends on mismatch,
+   and an unbalanced coupling turns that into differential charge on the
+   summing node.
+
+   Three attempts were made in the layout script. Each passed DRC in Magic
+   and KLayout and netgen LVS (``make layout``), and each was run with the
+   ``offset`` bench on the extracted core at tt_27, first with nominal
+   devices and then with the 30 fixed-seed mismatch samples. The mismatch
+   figures below are the mean less and plus 3 sigma.
+
+   1. The channel tracks were reordered so that the nets of each pair read
+      the same from either end with P and N swapped (KP XP GP GN XN KN in
+      the middle), with the common nets below them. Under the switch row the
+      G lines moved innermost, each with an output line beside it, and CMC
+      and VB moved outside. Nominal -0.15 mV, mismatch -0.63 to +0.23 mV
+      (sigma 0.144 mV). The stretch row is met at tt_27.
+   2. Attempt 1 with a VSS line in each centre gap between the X lines and
+      the CMFB's nets, and the X lines in mirrored places. Nominal
+      -0.17 mV, mismatch -0.50 to +0.19 mV (sigma 0.114 mV).
+   3. Attempt 2 with the two halves drawn as exact mirror images. The
+      narrower centre gap is padded, because the columns either side sat
+      0.87 µm off the switch row's axis. The right-hand switches swap their
+      drain and source strips. INP and INN share one track between the
+      supplies, which now cross the whole channel, and so do RPC and RNC,
+      and RPO and RNO. A first cut with INP and INN on two tracks at the
+      foot of the channel read -0.12 mV, because INN then saw 3 fF more to
+      VDD than INP did. The final layout reads -0.11 mV nominal, and
+      mismatch gives -0.44 to +0.21 mV at tt_27 (sigma 0.110 mV) and -0.38
+      to +0.22 mV at ss_m40 (sigma 0.100 mV). The ``settle`` bench gives
+      0.021 mV at tt_27 and 0.039 mV at ss_105, and the ``core`` bench
+      0.018 and 0.039 mV. Kept.
+
+   The stretch row is now met at both corners. The 0.11 mV left with
+   nominal devices comes from many couplings of under 1 fF each on the
+   switch network's nets. Balancing all of them in the netlist removes it,
+   and balancing only the X, K and G nets leaves -0.08 mV. These runs had the
+   OTA at its first bias of 20 µA. At 22 µA (below, "Hold loop under 45 MHz
+   at ss_105") the kept layout reads -0.10 mV nominal and -0.47 to +0.27 mV
+   over the 30 samples at tt_27.
 
 Loop bench on the bias block's low operating point
    With the larger noise-attempt OTA, the ``loop`` bench's operating point
@@ -263,4 +304,8 @@ Hold loop under 45 MHz at ss_105
    read a crossover of 48.2 MHz at ss_105 and margins of at least 80.7
    degrees (hold) and 64.5 degrees (auto-zero) at the locked corners, and
    57.1 degrees in auto-zero at the crossed ss corners with low resistors and
-   capacitors (schematic with the drawn core's wire loads).
+   capacitors (schematic with the drawn core's wire loads). On the layout of
+   that time the higher current also lifted the residual offset, to a mean
+   of 0.69 mV and 2.06 mV at 3 sigma at tt_27 (the CI run of commit 332e13f,
+   extracted core), over the 2 mV row. The rebalanced layout above brought it
+   back to 0.47 mV.

@@ -258,14 +258,16 @@ set cap_columns {
 }
 # metal3 lines in the gap left of each column, left to right. Units left of
 # the centre column send their top plate left and their bottom plate right;
-# the right half is drawn mirrored, so the wiring is too.
+# the right half is drawn mirrored, so the wiring is too. In the two centre
+# gaps a VSS line keeps the X lines off the CMFB's nets, and the X lines take
+# mirrored places.
 set cap_gaps {
     {}
     {KP KN}
     {LP LN XP XN}
     {SFP SFN GP GN}
-    {XP XN OUTP OUTN RPO RNO}
-    {RPC CMC RNC XP XN}
+    {XP XN VSS OUTP OUTN RPO RNO}
+    {RPC CMC RNC VSS XP XN}
     {GP GN SFP SFN}
     {XP XN LP LN}
     {KP KN}
@@ -367,9 +369,18 @@ proc track_key {zname net x} {
     return $net
 }
 
+# A track entry may name two nets as A|B, one on each side of the axis.
 proc track_y {zname net} {
     global zone_y zone_dir zone_nets pitch
-    set index [lsearch -exact $zone_nets($zname) $net]
+    set index -1
+    set i 0
+    foreach entry $zone_nets($zname) {
+        if {$net in [split $entry |]} {
+            set index $i
+            break
+        }
+        incr i
+    }
     if {$index < 0} { error "net $net has no track in zone $zname" }
     return [expr {$zone_y($zname) + $zone_dir($zname) * (0.3 + $index * $pitch)}]
 }
@@ -446,6 +457,7 @@ foreach {key type W L nf units} $sizes {
 }
 array set nets $conn
 array set unit_count {}
+set mirror_strips 0
 
 proc gen_name {key} {
     global unit_count
@@ -490,6 +502,11 @@ proc mos_unit {inst type w l nf x0 y0 orient dnet gnet snet sd g {bnet ""} {rise
     set dcy [expr {$cy + $s * $off}]
     # strips leave the diffusion on the far side from the gate contacts
     set yedge [expr {$dcy + $s * $w / 2.0}]
+    # right-half units of a mirrored row swap drain and source strips
+    global mirror_strips
+    if {$mirror_strips && $x0 > 0 && $nf % 2 == 1} {
+        lassign [list $snet $dnet] dnet snet
+    }
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$cx + ($i - $nf / 2.0) * $dx}]
         strip_to $sd [expr {$i % 2 == 0 ? $dnet : $snet}] $x $yedge
@@ -703,13 +720,29 @@ proc gap_start {c} {
     return [expr {$cap_w + ([cap_mirrored [expr {$c - 1}]] ? 3.4 : 2.66)}]
 }
 
+proc gap_span {c} {
+    global cap_gaps
+    set n [llength [lindex $cap_gaps $c]]
+    return [expr {[gap_start $c] + max($n - 1, 0) + ([cap_mirrored $c] ? 0.8 : 1.54)}]
+}
+
+# The two centre gaps hold different lines, so the narrower one is padded
+# next to the centre column. The columns either side are then exact mirror
+# images about x = 0, as the switch row and the channel are.
+set centre_pad [expr {[gap_span 4] - [gap_span 5]}]
+set pad_lines [lrepeat 10 0.0]
+set pad_gap [lrepeat 10 0.0]
+if {$centre_pad > 0} {
+    lset pad_lines 5 $centre_pad
+    lset pad_gap 5 $centre_pad
+} else {
+    lset pad_gap 4 [expr {-$centre_pad}]
+}
+
 set col_x {}
 set x 0
 for {set c 0} {$c < 9} {incr c} {
-    if {$c > 0} {
-        set n [llength [lindex $cap_gaps $c]]
-        set x [expr {$x + [gap_start $c] + max($n - 1, 0) + ([cap_mirrored $c] ? 0.8 : 1.54)}]
-    }
+    if {$c > 0} { set x [expr {$x + [gap_span $c] + [lindex $pad_gap $c]}] }
     lappend col_x $x
 }
 # centre column 4 on x = 0
@@ -717,8 +750,8 @@ set shift [expr {-([lindex $col_x 4] + ($cap_w + 1.86) / 2.0)}]
 set col_x [lmap v $col_x {expr {$v + $shift}}]
 
 proc gap_line_x {c k} {
-    global col_x
-    return [expr {[lindex $col_x [expr {$c - 1}]] + [gap_start $c] + $k}]
+    global col_x pad_lines
+    return [expr {[lindex $col_x [expr {$c - 1}]] + [gap_start $c] + [lindex $pad_lines $c] + $k}]
 }
 
 # --------------------------------------------------------------------------
@@ -990,10 +1023,18 @@ set sw_left [concat \
 set sw_right [mirror $sw_left]
 set sw_half [row_width $sw_left]
 set sw_inner 8.0
-set channel_nets {VSS VDD VCM VGCM INP INN OUTN OUTP VB RPC RNC RPO RNO
-    SFP SFN LP LN KP KN XP GP GN XN CMC}
+# Channel tracks from the switches up. A pair that stays in its own half
+# shares one track, so its two nets are exact mirror images. The paired
+# nets that cross the axis read the same from either end with P and N
+# swapped, so every X and G track has the mirror images of its partner's
+# neighbours. INP and INN lie between the supplies, which run the full
+# width, and below every line that drops from the array.
+set channel_nets {VCM VGCM VB CMC VDD INP|INN VSS RPC|RNC RPO|RNO OUTN SFP LP
+    KP XP GP GN XN KN LN SFN OUTP}
+set mirror_strips 1
 lassign [place_row sw up $phases $channel_nets [list \
     [expr {-$sw_inner - $sw_half}] $sw_left $sw_inner $sw_right] -1 1 0] sw_xl sw_xr
+set mirror_strips 0
 
 # --------------------------------------------------------------------------
 # capacitor array above the channel
@@ -1066,6 +1107,7 @@ for {set c 1} {$c <= 8} {incr c} {
         spine $name $net [gap_line_x $c $k]
         set spine_pts($name) $pts
         spine_tap $name sw_hi
+        if {$net eq "VSS"} { spine_point $name [expr {$arr_y + 5 * $cap_pitch_y}] }
         incr k
     }
 }
@@ -1077,8 +1119,10 @@ set ota_zones {bias_n_lo bias_n_hi bias_p_lo bias_p_hi top_p_lo top_p_hi
     pair_lo pair_mid pair_hi sink_n_lo sink_n_hi casc_n_lo casc_n_hi
     out_n_lo out_n_hi out_p_lo out_p_hi}
 
-# nets that come down from the channel between the two switch halves
-array set spine_x {CMC -1 VB 1 GP -3 GN 3 OUTP -5 OUTN 5}
+# Nets that come down from the channel between the two switch halves. The
+# G lines run innermost with an output line beside each, and CMC and VB
+# stay outside the outputs, away from the G lines.
+array set spine_x {GP -1 GN 1 OUTP -3 OUTN 3 CMC -5 VB 5}
 set spine_x(ZP) [expr {$cc_left - 0.8}]
 set spine_x(ZN) [expr {$cc_right + $cc_w + 1.86 + 0.8}]
 set corridor {CMC VB GP GN OUTP OUTN}
@@ -1119,6 +1163,12 @@ set edge_l [expr {[tcl::mathfunc::min {*}$xs] - 14.0}]
 set xs [list [expr {[lindex $col_x 8] + $cap_w + 1.86}] $sw_xr [expr {$cc_right + $cc_w + 1.86}]]
 foreach name [array names row_box] { lappend xs [lindex $row_box($name) 2] }
 set edge_r [expr {[tcl::mathfunc::max {*}$xs] + 14.0}]
+
+# both supplies cross the whole channel, beside INP and INN
+foreach net {VSS VDD} {
+    track_point sw_hi $net [expr {$edge_l + 3.0}]
+    track_point sw_hi $net [expr {$edge_r - 3.0}]
+}
 
 # supply rails: VSS on the left edge, VDD on the right, full height
 spine VSS VSS [expr {$edge_l + 1.0}]

@@ -16,26 +16,30 @@ class DatasheetError(Exception):
 
 # configuration
 
-def load_config(root, path):
-    """The configuration with every included file merged in."""
+def load_config(root, path, seen=None):
+    """The configuration with its included files merged in, theirs first."""
+    seen = set() if seen is None else seen
+    file = root / path
+    if not file.is_file():
+        raise DatasheetError(f"no configuration {file}")
+    if file in seen:
+        raise DatasheetError(f"{file} includes itself")
+    seen.add(file)
+    with open(file, "rb") as handle:
+        part = tomllib.load(handle)
+    include = part.pop("include", [])
     config = {}
-    pending = [path]
-    while pending:
-        name = pending.pop(0)
-        file = root / name
-        if not file.is_file():
-            raise DatasheetError(f"no configuration {file}")
-        with open(file, "rb") as handle:
-            part = tomllib.load(handle)
-        include = part.pop("include", [])
-        pending += [include] if isinstance(include, str) else list(include)
-        for key, value in part.items():
-            if isinstance(value, list) and isinstance(config.get(key), list):
-                config[key] = config[key] + value
-            elif isinstance(value, dict) and isinstance(config.get(key), dict):
-                config[key] = {**config[key], **value}
-            else:
-                config.setdefault(key, value)
+    for name in [include] if isinstance(include, str) else include:
+        for key, value in load_config(root, name, seen).items():
+            if key != "name":
+                config[key] = value
+    for key, value in part.items():
+        if isinstance(value, list) and isinstance(config.get(key), list):
+            config[key] = config[key] + value
+        elif isinstance(value, dict) and isinstance(config.get(key), dict):
+            config[key] = {**config[key], **value}
+        else:
+            config[key] = value
     config.setdefault("name", Path(path).stem)
     return config
 
@@ -187,9 +191,9 @@ def worst(entries, low, high):
 def number(value):
     if value is None:
         return ""
-    if value == 0 or 0.01 <= abs(value) < 1e5:
-        return f"{value:.3g}" if abs(value) < 100 else f"{value:.1f}"
-    return f"{value:.3g}"
+    if value == 0 or 1e-3 <= abs(value) < 1e3:
+        return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def limit_text(low, high):
@@ -229,12 +233,18 @@ def row_table(config, values, source_of, pending):
             value, where, room = "", "", ""
         else:
             room_value = margin(entry[1], low, high)
-            met = room_value is None or room_value >= 0
-            status = ("met" if met else "missed") + (" (stretch)" if stretch else "")
             value = f"{number(entry[1])} {unit}"
             where, room = entry[0], "" if room_value is None else f"{number(room_value)} {unit}"
+            if room_value is None:
+                status = "reported"
+                found = [found_value for _, found_value in values[name]]
+                value = f"{number(min(found))} to {number(max(found))} {unit}"
+                where = "every corner run"
+            else:
+                status = ("met" if room_value >= 0 else "missed") + (" (stretch)" if stretch else "")
         label = spec.get("about", name)
-        lines.append(f"| {label} ({name}) | {limit_text(low, high)} {unit} | {value} | {where} "
+        limit = limit_text(low, high) + (f" {unit}" if low is not None or high is not None else "")
+        lines.append(f"| {label} ({name}) | {limit} | {value} | {where} "
                      f"| {room} | {source_of.get(bench, 'no bench')} | {status} |")
     return "\n".join(lines)
 
@@ -320,7 +330,7 @@ def draw(data, out_dir):
 
     def save(figure, name, caption):
         figure.tight_layout()
-        figure.savefig(out_dir / name, dpi=80)
+        figure.savefig(out_dir / name, dpi=80, metadata={"Software": "scripts/datasheet.py"})
         plt.close(figure)
         made.append((name, caption))
 

@@ -172,3 +172,10 @@ def test_readme_without_markers_fails(project):
     assert status == 1
     assert readme.read_text() == "# mini\n"
     assert not out.exists()
+
+
+def test_reported_row_gives_its_range(project):
+    _, out = build(project)
+    sndr = line_of(out.read_text(), "sndr")
+    assert "| reported | 54.7 to 57.8 dB | every corner run |" in sndr
+    assert sndr.endswith("| model | reported |")

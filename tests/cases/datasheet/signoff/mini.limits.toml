@@ -43,3 +43,10 @@ figure = "model.settle_diff_pct"
 max = 15.0
 unit = "%"
 about = "Model against transistors"
+
+[[spec]]
+name = "sndr"
+figure = "model.sndr_db"
+unit = "dB"
+stretch = true
+about = "SNDR, reported"

@@ -77,8 +77,8 @@ Everything that is not met or not built yet is listed, with its reason, in
 
 `vesal_core` (the OTA, the CMFB and the switch network with every capacitor)
 is drawn by `layout/vesal_core.tcl`, which places the kit's own device
-generators in Magic and wires them itself. It is 186.0 µm wide and 308.0 µm
-tall (57,292 µm²), passes signoff's DRC in Magic and KLayout and its netgen
+generators in Magic and wires them itself. It is 188.5 µm wide and 306.2 µm
+tall (57,699 µm²), passes signoff's DRC in Magic and KLayout and its netgen
 LVS, and carries 3.3 pF of extracted wiring capacitance. The bias block and
 the phase generator are not drawn yet and are simulated from their
 schematics.
@@ -91,8 +91,14 @@ and CMFB rows follow, down to the bias rows. The input pair is common
 centroid in two rows (B A A B over A B B A), in its own n-well tied to TAIL,
 with dummies at both ends. The CM-loop pairs sit as B A A B, the other
 matched devices alternate unit by unit with dummies at the row ends, and Cs
-and Cr, which have one unit a side, sit in the array's centre column. The phase lines reach each switch half
-from its own outer edge, so none runs beside a G or X wire.
+and Cr, which have one unit a side, sit in the array's centre column. The
+phase lines reach each switch half from its own outer edge, so none runs
+beside a G or X wire. The two halves are exact mirror images, the channel
+tracks read the same from either end with P and N swapped, and a VSS line in
+each of the array's centre gaps keeps the X lines off the CMFB's nets. An
+earlier draw coupled 9.2 fF from K_N onto X_P against 0.3 fF from K_P onto
+X_N, which gave 0.6 mV of residual offset with nominal devices (see
+`doc/failures.rst`).
 
 Every core transistor is written in its schematic as one finger and a count
 (`W` of a finger, `m` fingers), exactly as drawn. The kit's models are binned

@@ -76,7 +76,7 @@ Margins are the distance to the nearer limit.
 ![vesal_core layout](vesal_core_layout.png)
 
 *vesal_core (the OTA, the CMFB and the switch network with every capacitor),
-186.0 µm by 308.0 µm.*
+188.5 µm by 306.2 µm.*
 
 ## Open items
 
