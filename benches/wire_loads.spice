@@ -4,6 +4,9 @@
 * The values are the drawn core's, from Magic's extraction of vesal_core: each
 * net's capacitance to the supplies, and the capacitance that the extraction
 * puts between the plates of each MIM capacitor beside the device itself.
+* They were taken before the channel tracks were drawn mirrored. That
+* extraction differs from the present one by at most 10 fF on any net
+* (OUTP 9 fF more, INP and INN 4 fF more).
 
 .subckt vesal_ota_wires OUTP OUTN O1P O1N TAIL CMC ZP ZN VSS
 C1 OUTP VSS 95.8f

@@ -164,7 +164,7 @@ finding was checked against the project, and the plan was fixed.
      - The children stay listed with no layout, and ``vesal_core`` is listed
        beside them with its layout key.
      - Every row of ``signoff/vesal.toml`` in the CI run of 2026-12-20 on
-       commit 610017c, with ``vesal_core`` listed beside its children.
+       commit abaf060, with ``vesal_core`` listed beside its children.
    * - 17
      - Dropping the estimated wire loads from the blocks, which LVS needs,
        would leave the benches that stay on the schematic with no load on the
@@ -174,7 +174,7 @@ finding was checked against the project, and the plan was fixed.
        ``ota``, ``ota_offset``, ``noise`` and ``bias`` attach by hierarchical
        node name, with values taken from the extraction.
      - ``loop``, ``ota``, ``noise`` and ``bias`` at every corner in the CI run
-       of 2026-12-20 on commit 610017c.
+       of 2026-12-20 on commit abaf060.
    * - 18
      - signoff's ``values.csv`` calls a figure schematic whenever any block of
        its bench is schematic, so settling on the extracted core would be
@@ -186,7 +186,7 @@ finding was checked against the project, and the plan was fixed.
        model's bench is tagged model, and every other bench schematic.
      - ``tests/test_datasheet.py``, whose case has a ``values.csv`` that says
        schematic for ``settle`` and a datasheet that must say extracted. The
-       datasheet and the README's table of @@RUN@@.
+       datasheet and the README's table of the CI run of 2026-12-20 on commit abaf060.
    * - 19
      - A planted layout fault rebuilt by a target that also runs LVS would
        count as no catch, and swapping both straps of a common-centroid row
@@ -196,7 +196,7 @@ finding was checked against the project, and the plan was fixed.
        gate of the input device XM2 as GP in the layout script's connection
        table, so every XM2 unit of the common-centroid pair takes XM1's gate.
      - The fault ``pair_gate_swap`` of ``signoff/vesal_core.toml``, caught by
-       ``lvs`` in the CI run of 2026-12-20 on commit 610017c.
+       ``lvs`` in the CI run of 2026-12-20 on commit abaf060.
    * - 20
      - The ``pd`` bench needs the sequencer's gate-level netlist, which only
        the flow makes, and benches share no results.
@@ -204,7 +204,7 @@ finding was checked against the project, and the plan was fixed.
      - ``make gatelevel`` runs the flow's synthesis step and writes the
        sequencer as a SPICE netlist of kit cells, and ``.ci/run`` runs it
        before ``signoff run``, as it builds the cosimulation library.
-     - ``pd`` at ff_105 from a clean clone in @@RUN@@.
+     - ``pd`` at ff_105 from a clean clone in the CI run of 2026-12-20 on commit abaf060.
    * - 21
      - Three OTA resistors were 1 µm wide, a width that the kit's generators
        cannot draw.
@@ -213,7 +213,7 @@ finding was checked against the project, and the plan was fixed.
        ``XRZ1`` and ``XRZ2`` went to 0.69 µm first, and are now 2.85 µm wide
        and 2.5 µm long after the noise attempts and the crossed corners.
      - ``ota`` and ``loop`` at every corner, in the CI run of 2026-12-20 on
-       commit 610017c.
+       commit abaf060.
    * - 22
      - A model fitted from the extracted core would miss a planted schematic
        fault, and a larger Miller capacitor for noise could bring the loop
@@ -225,4 +225,4 @@ finding was checked against the project, and the plan was fixed.
        The first fit read 43.95 MHz at ss_105, and the bias current into the
        OTA went from 20 µA to 22 µA (``doc/failures.rst``).
      - ``model_bgbw`` at every corner and the fault ``cc_double``, which
-       doubles the Miller capacitors and must fail that row, in @@RUN@@.
+       doubles the Miller capacitors and must fail that row, in the CI run of 2026-12-20 on commit abaf060.

@@ -145,7 +145,9 @@ Noise attempts
    near 300 µV at ff_105 in this architecture. Rewritten finger by finger,
    with the drawn core's wire loads and the longer nulling resistors below,
    the kept design reads 341 µV at ss_m40 to 487 µV at ff_105 in the CI run
-   of 2026-12-20 on commit 610017c, so the row stays unmet.
+   of 2026-12-20 on commit 610017c, so the row stays unmet. With the OTA's
+   bias at 22 µA it reads 343 µV at ss_m40 to 490 µV at ff_105 (CI run on
+   commit abaf060).
 
 Schematic transistors did not predict the drawn ones
    The first extraction of the drawn core held the first stage's output CM
@@ -258,7 +260,10 @@ Systematic offset of the drawn core
       mismatch gives -0.44 to +0.21 mV at tt_27 (sigma 0.110 mV) and -0.38
       to +0.22 mV at ss_m40 (sigma 0.100 mV). The ``settle`` bench gives
       0.021 mV at tt_27 and 0.039 mV at ss_105, and the ``core`` bench
-      0.018 and 0.039 mV. Kept.
+      0.018 and 0.039 mV. The ``top`` bench's transfer error rose from
+      7.20 to 8.47 mV at tt_27 and from 8.36 to 9.79 mV at ff_105 against
+      12 mV, because the summing nodes lost about 1 fF of stray feedback
+      capacitance to the outputs, which raises the gain. Kept.
 
    The stretch row is now met at both corners. The 0.11 mV left with
    nominal devices comes from many couplings of under 1 fF each on the
