@@ -116,17 +116,19 @@ was built and not part of CI, put the routed cells' leakage about 0.28 µW
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so
 the bench adds `.noise` of the hold and auto-zero configurations to the kT/C
-of the feedback-capacitor reset. At ff_105 the three terms are 368 µV (hold), 307 µV
-(auto-zero) and 102 µV (Cf reset), for 490 µV. Three design attempts lowered the
-total from 687 µV, and the row stays unmet (see `doc/failures.rst`).
+of the feedback-capacitor reset. At ff_105 the three terms are 368 µV (hold),
+307 µV (auto-zero) and 102 µV (Cf reset), for 490 µV. Three design attempts
+lowered the total from 687 µV, and the row stays unmet (see
+`doc/failures.rst`).
 
 The OTA's offset before auto-zero is taken on its schematic, where each
 transistor is one finger with a count, so all fingers of a device share one
 mismatch draw and the figure is pessimistic. The residual offset above comes
-from the extracted core, where every finger has its own draw. With nominal devices the drawn core holds -0.10 mV of residual offset at
-tt_27. It held 0.62 mV before its channel tracks were drawn as mirror images
-and the X lines were shielded from the CMFB's nets (see `doc/failures.rst`),
-and the 1 mV stretch row is now met at both corners.
+from the extracted core, where every finger has its own draw. With nominal
+devices the drawn core holds -0.10 mV of residual offset at tt_27. It held
+0.62 mV before its channel tracks were drawn as mirror images and the X lines
+were shielded from the CMFB's nets (see `doc/failures.rst`), and the 1 mV
+stretch row is now met at both corners.
 
 The model's SNDR is reported from the model only, over 4096 held samples of a
 sine 0.5 dB below full scale. It holds the fitted static gain error, the
@@ -240,13 +242,15 @@ early and must fail the sequencer's bench, all in `signoff/vesal.toml`.
 pair to the wrong gate in the layout script and must fail LVS.
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation
-library and its gate-level netlist from source, runs `make test` and
-`make layout`, then `signoff run` on each configuration in `signoff/`, and
-last `make datasheet`. On 8 cores the whole CI run
-took 1977 s (33 minutes) in a fresh clone of commit abaf060 on 2026-12-20,
-with an empty HOME, and every configuration ended in SIGNOFF PASS. Most of
-that time goes to the extracted core: with every core busy, `top` took 15
-to 17 minutes a corner and each of the 60 offset samples about 80 s.
+library and its gate-level netlist from source, runs `make test` and `make
+layout`, then `signoff run` on each configuration in `signoff/`, and last
+`make datasheet`. On 8 cores the whole CI run took 1977 s (33 minutes) in a
+fresh clone of commit abaf060 on 2026-12-20, with an empty HOME, and every
+configuration ended in SIGNOFF PASS. The same run on commit 24153ce, which
+differs from abaf060 only in its documents and one bench comment, took 1779 s
+(30 minutes) and gave the same values.csv. Most of that time goes to the
+extracted core: with every core busy, `top` took 15 to 17 minutes a corner and
+each of the 60 offset samples about 80 s.
 
 ## Layout of the repository
 
