@@ -11,7 +11,7 @@ corner_ss_105 := ss_105
 corner_ff_105 := ff_105
 CORNER_NAME := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet
+.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet gatelevel model
 
 all: cosim
 
@@ -74,15 +74,10 @@ SIGNOFF_CONFIGS := signoff/vesal.toml signoff/vesal_core.toml signoff/vesal_cros
 datasheet:
 	python3 scripts/datasheet.py --run "$(RUN)" --out doc/datasheet.md --readme README.md $(SIGNOFF_CONFIGS)
 
-clean:
-	rm -rf build
-
 # gate-level sequencer for the pd bench, from the flow's own synthesis step
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 GATELEVEL := build/gatelevel
 GATELEVEL_NETLIST := $(GATELEVEL)/synth/results/sky130hd/vesal_sequencer/base/1_2_yosys.v
-
-.PHONY: gatelevel
 
 gatelevel: $(GATELEVEL)/vesal_sequencer.spice
 
@@ -101,7 +96,8 @@ $(GATELEVEL)/vesal_sequencer.spice: rtl/vesal_sequencer.sv flow/config.mk flow/c
 	python3 scripts/gatelevel_spice.py $(GATELEVEL)/vesal_sequencer.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice vesal_sequencer $@
 
 # behavioural model, fitted at one corner
-.PHONY: model
-
 model: check-corner gds
 	signoff sim $(CONFIG) model --corner $(CORNER_NAME) --samples 0 --out build/model
+
+clean:
+	rm -rf build

@@ -5,9 +5,11 @@ The plan was read by reviewers who had only the specification and the plan,
 and who reported faults they could show with a failing case. A second reading
 added three cases about the pins' timing. The failing cases are hand
 calculations on the plan, not simulations. Each finding below was fixed in the
-plan or the design with no limit eased, and the last column names the run that
-covers it. The figures of those runs are in the README, each with its
-source.
+plan or the design with no limit eased, and the last column names the benches
+and rows that cover it. Every one of them ran, and met its rows, in the CI run
+of 2026-12-20 on commit abaf060 (a fresh clone with an empty HOME, all three
+configurations SIGNOFF PASS). Their figures are in the README and the
+datasheet, each with its source.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +54,7 @@ source.
      - serious
      - PM of 60 degrees and β·GBW of 45 MHz are budgeted at every corner.
      - ``settle`` (``settle_ns``, row ``settling``) and ``loop`` at every
-       corner.
+       corner, and the model's fit of β·GBW (row ``model_bgbw``).
    * - 5
      - The power-down row could not see the logic, whose clock and leakage
        broke the budget at ff_105.

@@ -314,3 +314,26 @@ Hold loop under 45 MHz at ss_105
    of 0.69 mV and 2.06 mV at 3 sigma at tt_27 (the CI run of commit 332e13f,
    extracted core), over the 2 mV row. The rebalanced layout above brought it
    back to 0.47 mV.
+
+Model fit refused a one-pole loop
+   The first run of the planted fault ``cc_double`` (Miller capacitors
+   doubled) stopped the ``model`` bench with an error instead of a low
+   beta times GBW. The doubled capacitors put the hold loop's margin at
+   90.2 degrees, and the fit of the second pole from the margin had no
+   answer there. A margin of 90 degrees or more is now fitted as one pole,
+   and the fault then read 31.4 MHz at tt_27 against the row's 45 MHz (model
+   fit, a ``signoff sim`` run of a patched copy).
+
+Datasheet waveforms padded with memory
+   The first ``settle`` and ``top`` decks that wrote waveforms for the
+   datasheet sliced vectors before ``wrdata``. ngspice wrote as many rows as
+   the plot's scale holds, so every row past the slice held stale numbers.
+   The decks now write whole linearized vectors, with a time counted from the
+   stretched hold where ``settle`` needs one, and the generator takes its
+   window.
+
+Reset test read known bits as unknown
+   In Icarus 13, ``$isunknown`` of a concatenation of bit selects with
+   variable indices returned true for bits that were all 0 or 1, so the sequencer's reset
+   test reported outputs that were not unknown. The test now checks each bit
+   on its own.

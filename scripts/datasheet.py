@@ -3,11 +3,13 @@
 
 import argparse
 import csv
-import re
 import statistics
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.measure import MeasurementError, read_figures, read_table  # noqa: E402
 
 
 class DatasheetError(Exception):
@@ -260,43 +262,26 @@ def corner_table(config):
 
 # plots
 
-def read_wrdata(path, vectors):
-    """An ngspice wrdata file of real vectors: the scale, then each vector."""
-    if not path.is_file():
-        raise DatasheetError(f"no data file {path}")
-    rows = []
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(field) for field in line.split()]
-        except ValueError:
-            raise DatasheetError(f"{path}:{line_number} is not numbers")
-        if len(fields) != 2 * vectors:
-            raise DatasheetError(f"{path}:{line_number} has {len(fields)} columns, not {2 * vectors}")
-        rows.append([fields[0]] + fields[1::2])
-    if len(rows) < 2:
-        raise DatasheetError(f"{path} holds no waveform")
-    return [list(column) for column in zip(*rows)]
-
-
 def sample_values(spec_dir, bench, corner, figure):
-    pattern = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)", re.M)
-    values = []
-    for log in sorted(spec_dir.glob(f"{bench}/{corner}_sample_*/run.log")):
-        found = pattern.findall(log.read_text(errors="replace"))
-        if found:
-            values.append(float(found[-1]))
-    return values
+    """The figure from the run log of each mismatch sample of a bench at a corner."""
+    logs = sorted(spec_dir.glob(f"{bench}/{corner}_sample_*/run.log"))
+    return [read_figures(log, [figure])[figure] for log in logs]
 
 
 def plot_data(spec_dir, model_dir, corners):
     """Every curve the plots need, read before anything is drawn."""
+    _, settle = read_table(spec_dir / "settle/tt_27/settle_wave.txt", 3)
+    wakeup_time, wakeup = read_table(spec_dir / "top/tt_27/wakeup.txt", 2)
+    frequency, (power,) = read_table(model_dir / "spectrum.txt", 1)
+    loop = {}
+    for corner in corners:
+        loop_frequency, (gain, phase) = read_table(spec_dir / f"loop/{corner}/loop_dm.txt", 2)
+        loop[corner] = (loop_frequency, gain, phase)
     data = {
-        "settle": read_wrdata(spec_dir / "settle/tt_27/settle_wave.txt", 3)[1:],
-        "loop": {corner: read_wrdata(spec_dir / f"loop/{corner}/loop_dm.txt", 2) for corner in corners},
-        "wakeup": read_wrdata(spec_dir / "top/tt_27/wakeup.txt", 2),
-        "spectrum": read_wrdata(model_dir / "spectrum.txt", 1),
+        "settle": settle,
+        "loop": loop,
+        "wakeup": [wakeup_time] + wakeup,
+        "spectrum": (frequency, power),
         "offset": {},
     }
     for corner in ("tt_27", "ss_m40"):
@@ -433,7 +418,7 @@ def main(argv=None):
         readme = None
         if args.readme:
             readme = marked_table(args.readme.read_text(), args.run, tables)
-    except (DatasheetError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+    except (DatasheetError, MeasurementError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 

@@ -122,15 +122,6 @@ def test_missing_plot_data_fails(project):
 
 # curves
 
-def test_wrdata_columns(tmp_path):
-    data = tmp_path / "wave.txt"
-    data.write_text(" 0 1 0 5\n 1e-9 2 1e-9 6\n")
-    assert datasheet.read_wrdata(data, 2) == [[0.0, 1e-9], [1.0, 2.0], [5.0, 6.0]]
-    data.write_text(" 0 1 0\n 1e-9 2 1e-9\n")
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.read_wrdata(data, 2)
-
-
 def test_settling_window_starts_at_p2_and_refers_to_the_input():
     since = [-20e-9, -5e-9, 0, 10e-9, 20e-9, 400e-9]
     p2 = [1.8, 0, 1.8, 1.8, 1.8, 1.8]
@@ -152,6 +143,9 @@ def test_sample_values_read_each_sample(tmp_path):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"residual_mv = {value}\n")
     assert sorted(datasheet.sample_values(tmp_path, "offset", "tt_27", "residual_mv")) == [-0.5, 0.25]
+    (tmp_path / "offset" / "tt_27_sample_2" / "run.log").write_text("residual_mv = garbled\n")
+    with pytest.raises(datasheet.MeasurementError):
+        datasheet.sample_values(tmp_path, "offset", "tt_27", "residual_mv")
 
 
 def test_readme_rows_follow_the_datasheet(project):
