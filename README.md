@@ -251,11 +251,12 @@ library and its gate-level netlist from source, runs `make test` and `make
 layout`, then `signoff run` on each configuration in `signoff/`, and last
 `make datasheet`. On 8 cores the whole CI run took 1977 s (33 minutes) in a
 fresh clone of commit abaf060 on 2026-12-20, with an empty HOME, and every
-configuration ended in SIGNOFF PASS. The same run on commit 24153ce, which
-differs from abaf060 only in its documents and one bench comment, took 1779 s
-(30 minutes) and gave the same values.csv. Most of that time goes to the
-extracted core: with every core busy, `top` took 15 to 17 minutes a corner and
-each of the 60 offset samples about 80 s.
+configuration ended in SIGNOFF PASS. Later runs on commits 24153ce and
+84e6845, which differ from abaf060 only in documents, one bench comment, the
+datasheet generator and the Makefile, took 1779 s and 1712 s (about 29
+minutes) and gave the same values.csv. Most of that time goes to the extracted
+core: with every core busy, `top` took 15 to 17 minutes a corner and each of
+the 60 offset samples about 80 s.
 
 ## Layout of the repository
 
