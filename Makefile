@@ -47,21 +47,27 @@ test:
 signoff: cosim gds
 	signoff run $(CONFIG)
 
-# vesal_core layout: draw only, so that a planted layout fault can rebuild it
+# Drawn blocks, one Magic script each. gds only draws, so that a planted
+# layout fault can rebuild them.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/vesal_*.tcl))))
 
-gds:
-	rm -f build/gds/vesal_core.gds
+gds: $(addprefix gds-,$(DRAWN))
+
+gds-%: layout/%.tcl layout/geometry.tcl
+	rm -f build/gds/$*.gds
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vesal_core.tcl < /dev/null > build/gds/vesal_core.log 2>&1
-	test -f build/gds/vesal_core.gds || { tail -20 build/gds/vesal_core.log; exit 1; }
-	@tail -1 build/gds/vesal_core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1
+	test -f build/gds/$*.gds || { tail -20 build/gds/$*.log; exit 1; }
+	@tail -1 build/gds/$*.log
 
-# draw, check DRC, LVS and extraction, and render the picture
-layout: gds
-	signoff run signoff/vesal_core.toml --only drc,lvs,pex
-	$(PYTHON_EXE) layout/render.py build/gds/vesal_core.gds doc/vesal_core_layout.png
+# draw, check DRC, LVS and extraction of each drawn block, and render it
+layout: gds $(addprefix layout-,$(DRAWN))
+
+layout-%: gds-%
+	signoff run signoff/$*.toml --only drc,lvs,pex
+	$(PYTHON_EXE) layout/render.py build/gds/$*.gds doc/$*_layout.png
 
 # sequencer's own bench and reset test
 logic:

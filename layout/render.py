@@ -1,4 +1,4 @@
-# Generates the picture of the vesal_core layout: render.py GDS PNG
+# Picture of a drawn block: render.py GDS PNG
 import os
 import sys
 
