@@ -8,6 +8,7 @@ core: the drawn core alone, full-scale transfers after a zero, a like and an opp
 
 .param fs=0.8 vcmb={9*vdd/34}
 .csparam supply={vdd}
+.csparam sample={fs}
 
 * supply
 VDD VDDS 0 {vdd}

@@ -6,6 +6,7 @@ settle: full-scale transfers after a zero, a like and an opposite sample
 
 .param fs=0.8 vcmb={0.265*vdd}
 .csparam supply={vdd}
+.csparam sample={fs}
 
 * supply
 VDD VDDS 0 {vdd}

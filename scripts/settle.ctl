@@ -1,7 +1,7 @@
 * settle: error, memory and settling time of full-scale transfers
 .control
-* inputs: vd, p2, half, and search times that each lie just before a hold
-* starts. ref_pos and ref_neg: the stretched holds after a zero sample, whose
+* inputs: vd, p2, half, sample (the full-scale sample, 0.8 V) and search
+* times that each lie just before a hold starts. ref_pos and ref_neg: the stretched holds after a zero sample, whose
 * value 400 ns in is the reference. pos and neg: the other holds of each sign.
 * like_pos, opp_pos, like_neg, opp_neg: a sample after a like and after an
 * opposite one.
@@ -13,6 +13,10 @@ let at = tref_pos + 400n
 meas tran final_pos find vd at=$&at
 let at = tref_neg + 400n
 meas tran final_neg find vd at=$&at
+
+* gain, held output over the sample, from the two references
+let gain = (final_pos - final_neg)/(2*sample)
+echo "gain = $&gain"
 
 * every hold 45 ns in, against the reference of its sign
 let at = tref_pos + 45n

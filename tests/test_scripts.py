@@ -88,6 +88,18 @@ def test_settle_known_errors(case):
     assert figures["settle_ns"] == pytest.approx(30.15, abs=0.1)
 
 
+def test_settle_gain_of_unequal_references():
+    assert run("settle_gain.sp")["gain"] == pytest.approx(0.50625, abs=1e-5)
+
+
+def test_settle_gain_catches_swapped_outputs():
+    assert run("settle_gain_sign.sp")["gain"] == pytest.approx(-0.50625, abs=1e-5)
+
+
+def test_settle_gain_needs_the_sample():
+    assert "gain" not in run("settle_no_sample.sp")
+
+
 def test_settle_missing_input_prints_no_figure():
     figures = run("settle_missing.sp")
     assert "error_mv" not in figures

@@ -9,6 +9,7 @@ run
 let vd = v(vd)
 let p2 = v(p2)
 let half = 0.9
+let sample = 0.8
 let ref_pos = 640n
 let ref_neg = 1140n
 compose pos values 140n 240n 540n

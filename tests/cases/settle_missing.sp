@@ -6,6 +6,7 @@ VVD VD 0 PWL(0n 0 151.5n 0 152n 0.4001 251.5n 0.4001 252n 0.4 351.5n 0.4 352n -0
 run
 let vd = v(vd)
 let half = 0.9
+let sample = 0.8
 let ref_pos = 640n
 let ref_neg = 1140n
 compose pos values 140n 240n 540n
