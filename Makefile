@@ -11,7 +11,7 @@ corner_ss_105 := ss_105
 corner_ff_105 := ff_105
 CORNER_NAME := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet gatelevel model
+.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet gatelevel model wire-loads
 
 all: cosim
 
@@ -68,6 +68,11 @@ layout: gds $(addprefix layout-,$(DRAWN))
 layout-%: gds-%
 	signoff run signoff/$*.toml --only drc,lvs,pex
 	$(PYTHON_EXE) layout/render.py build/gds/$*.gds doc/$*_layout.png
+
+# benches/wire_loads.spice from the core's extraction
+wire-loads: gds-vesal_core
+	signoff extract signoff/vesal_core.toml vesal_core --out build/wire_loads/log --to build/wire_loads
+	python3 scripts/wire_loads.py build/wire_loads/vesal_core.spice benches/wire_loads.spice
 
 # sequencer's own bench and reset test
 logic:
