@@ -11,7 +11,7 @@ corner_ss_105 := ss_105
 corner_ff_105 := ff_105
 CORNER_NAME := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet gatelevel model wire-loads
+.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet gatelevel model wire-loads pictures
 
 all: cosim
 
@@ -67,6 +67,11 @@ layout: gds $(addprefix layout-,$(DRAWN))
 
 layout-%: gds-%
 	signoff run signoff/$*.toml --only drc,lvs,pex
+	$(MAKE) --no-print-directory picture-$*
+
+pictures: $(addprefix picture-,$(DRAWN))
+
+picture-%:
 	$(PYTHON_EXE) layout/render.py build/gds/$*.gds doc/$*_layout.png
 
 # benches/wire_loads.spice from the core's extraction

@@ -173,3 +173,18 @@ def test_reported_row_gives_its_range(project):
     sndr = line_of(out.read_text(), "sndr")
     assert "| reported | 54.7 to 57.8 dB | every corner run |" in sndr
     assert sndr.endswith("| model | reported |")
+
+
+def test_gain_table_gives_each_corner_against_half(project):
+    status, out = build(project)
+    assert status == 0
+    text = out.read_text()
+    assert "| tt_27 | 0.50521 | +1.04% |" in text
+    assert "| ss_m40 | 0.49875 | -0.25% |" in text
+
+
+def test_missing_gain_fails(project):
+    (project / "run" / "mini" / "spec" / "settle" / "ss_m40" / "run.log").write_text("error_mv = 0.03\n")
+    status, out = build(project)
+    assert status == 1
+    assert not out.exists()
