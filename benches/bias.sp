@@ -8,22 +8,20 @@ renable enable_source enable 200
 
 xdut vdd 0 enable ibota ibcmfb vcm vgcm vesal_bias
 
-* wire loads of the schematic OTA and CMFB
-.include benches/wire_loads.spice
-
-* core loads, the OTA and the CMFB themselves, with their inputs parked. They
-* have a supply of their own, so that vsupply measures the bias block alone.
+* core loads as transistors
+* Each bias input is loaded as the drawn core loads it: its diode, every gate
+* that the OTA or the CMFB hangs on that node, and the OTA's power-down
+* pull-up. The gate copies sit at Vds = 0, where their gates are largest. The
+* loads have a supply of their own, so that vsupply measures the bias block
+* alone.
 vload_supply vdd_load 0 {vdd}
 vibota ibota_load ibota 0
-xota vdd_load 0 enable vgcm vgcm ota_outp ota_outn ota_cmc ibota_load vesal_ota
-cota_cmc ota_cmc 0 1p
-cota_outp ota_outp 0 1p
-cota_outn ota_outn 0 1p
+xota_diode ibota_load ibota_load vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=15 l=1 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xota_gates vdd_load ibota_load vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=15 l=1 m=28 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xota_pullup ibota_load enable vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vibcmfb ibcmfb_load ibcmfb 0
-xcmfb vdd_load 0 vcm vcm vcm cmfb_cmc ibcmfb_load 0 vdd_load 0 vdd_load vesal_cmfb
-ccmfb_cmc cmfb_cmc 0 1p
-xotaw ota_outp ota_outn xota.o1p xota.o1n xota.tail ota_cmc xota.zp xota.zn 0 vesal_ota_wires
-xcmfbw vcm vcm cmfb_cmc xcmfb.vb xcmfb.rpc xcmfb.rnc xcmfb.rpo xcmfb.rno 0 vesal_cmfb_wires
+xcmfb_diode ibcmfb_load ibcmfb_load vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=15 l=1 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xcmfb_gates vdd_load ibcmfb_load vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=15 l=1 m=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * switch-network stand-in
 * A 1 pF capacitor is switched onto each reference at 10 MHz. It charges after release and

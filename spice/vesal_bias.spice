@@ -7,17 +7,18 @@ XINVP DISABLE BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29
 XINVN DISABLE BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ L 0.5 for low off leakage in power-down
 
 * beta multiplier
-XMP1 NDRAIN PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.5 uA/sq keeps PGATE near 0.4 V at ss -40 C
-XMP2 PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMP1
-XMN1 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ moderate inversion at 10 uA
-XMN2_1 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ one of eight units, 8:1 against XMN1
-XMN2_2 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2_3 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2_4 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2_5 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2_6 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2_7 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMN2_8 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Every PMOS copy of PGATE uses one 4 um finger at L = 1, so the ratios are finger counts.
+XMP1 NDRAIN PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA/sq keeps PGATE near 0.4 V at ss -40 C
+XMP2 PGATE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMP1
+XMN1 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ moderate inversion at 10 uA, four fingers for a square unit of the 3 by 3 array
+XMN2_1 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of eight units, 8:1 against XMN1
+XMN2_2 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2_3 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2_4 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2_5 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2_6 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2_7 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN2_8 PGATE NDRAIN DEGEN VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRDEGEN DEGEN VSS VSS sky130_fd_pr__res_high_po W=0.69 L=44 $ sets 10 uA at tt
 
 * gate lift
@@ -40,21 +41,17 @@ XRBLEED9 BLEED8 BLEED9 VSS sky130_fd_pr__res_high_po W=0.69 L=53
 XRBLEED10 BLEED9 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=53
 
 * output mirror
-XMP3 MIRROR PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA copy
-XMP4 CASCODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA for the cascode bias
+* The NMOS mirror uses one 4 um finger at L = 1 and its cascodes one 2 um finger at L = 0.5,
+* so 22 uA against the 10 uA reference is 11 fingers against 5.
+XMP3 MIRROR PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA copy
+XMP4 CASCODE PGATE VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA for the cascode bias
 XMCB CASCODE CASCODE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow and long, leaves 0.13 to 0.18 V across XMM
-XMMC MIRROR CASCODE MIRROR_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for a low saturation voltage
-XMM MIRROR_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for matching
-XIBOTA_CASCODE1 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units and a fifth, 22 uA
-XIBOTA_CASCODE2 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XIBOTA_CASCODE3 IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the fifth lifts beta*GBW above 45 MHz at ss 105 C
-XIBOTA_MIRROR1 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XIBOTA_MIRROR2 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XIBOTA_MIRROR3 IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIBCMFB_CASCODE1 IBCMFB CASCODE IBCMFB_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units of each, 20 uA
-XIBCMFB_CASCODE2 IBCMFB CASCODE IBCMFB_TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XIBCMFB_MIRROR1 IBCMFB_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XIBCMFB_MIRROR2 IBCMFB_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMMC MIRROR CASCODE MIRROR_TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for a low saturation voltage
+XMM MIRROR_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ area for matching
+XIBOTA_CASCODE IBOTA CASCODE IBOTA_TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=11 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 22 uA, and its eleventh finger lifts beta*GBW above 45 MHz at ss 105 C
+XIBOTA_MIRROR IBOTA_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XIBCMFB_CASCODE IBCMFB CASCODE IBCMFB_TAIL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA
+XIBCMFB_MIRROR IBCMFB_TAIL MIRROR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down clamps
 XPDP PGATE BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.25 keeps its leakage off PGATE
@@ -75,7 +72,7 @@ XSKICK PGATE KICK KICK_TAIL VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.
 XSEN KICK_TAIL BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ blocks the kick in power-down
 
 * common-mode ladder
-XLSW LADDER_TOP DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 250 Ohm, 0.4% of the ladder
+XLSW LADDER_TOP DISABLE VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.25 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 250 Ohm, 0.4% of the ladder
 XRL34 LADDER_TOP LADDER33 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3 $ unit of 34 at 1.9 kOhm, VCM at 9 and VGCM at 3
 XRL33 LADDER33 LADDER32 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
 XRL32 LADDER32 LADDER31 VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
@@ -115,12 +112,5 @@ XRL1 LADDER1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=15.3
 XCVCM1 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 $ 1 pF each, 25 ns with the ladder
 XCVCM2 VCM VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 XCVGCM VGCM VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
-
-* estimated wire loads
-CWPGATE PGATE VSS 10f
-CWMIRROR MIRROR VSS 10f
-CWCASCODE CASCODE VSS 10f
-CWVCM VCM VSS 20f
-CWVGCM VGCM VSS 20f
 
 .ends vesal_bias
