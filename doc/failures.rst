@@ -337,3 +337,28 @@ Reset test read known bits as unknown
    variable indices returned true for bits that were all 0 or 1, so the sequencer's reset
    test reported outputs that were not unknown. The test now checks each bit
    on its own.
+
+Kick node loaded by a shared spine
+   The first draw of ``vesal_bias`` ran every net that spans two device bands
+   through one corridor of metal3 spines on its left edge. That put 39 fF on
+   KICK, which only a pull-up of a few nanoamps charges, and the start from
+   a dead reference took 0.50 µs at ss_105 on the extraction against 0.21 µs
+   on the schematic (``bias`` bench, ``dead_start_us``). A net that stays
+   inside one band now gets a short spine over its own gate riser. KICK
+   carries 9 fF and the dead start takes 0.27 µs.
+
+Resistor rings of unequal length
+   In ``vesal_bias`` the 44 µm RDEGEN shared a guard-ring side with the
+   53 µm bleed unit beside it, and Magic refused the overlap of the two
+   generator cells' rings. RDEGEN now sits 0.6 µm apart, with its ring
+   contacted at both ends so that it keeps its VSS tie.
+
+Bias block's own configuration met only on the schematic
+   ``signoff/vesal_bias.toml`` of kind analog judges a row on the drawn block
+   alone, and refused the ``bias`` bench while it loaded the block with the
+   OTA's and the CMFB's schematics. The bench now loads each bias input as
+   the core does, with transistors in the deck: the input diode, a copy of
+   every gate that the OTA or the CMFB hangs on that node, and the OTA's
+   power-down pull-up. Start-up reads the same to three digits as with the
+   whole OTA and CMFB as loads (0.058 µs at tt_27 and 0.104 µs at ss_105,
+   ``signoff sim`` runs of ``bias`` on the extracted bias block).
