@@ -1,4 +1,4 @@
-# vesal_bias layout: mirror rows below, the ladder, the resistor block and the decoupling on top
+# vesal_bias layout: device bands beside the upright resistor block, the ladder on top under the decoupling
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set outdir $root/build/gds
@@ -84,8 +84,8 @@ set conn {
     XLSW            {LADDER_TOP DISABLE VDD VDD}
 }
 
-# Resistor block, bottom to top, all 0.69 um wide and lying flat: the
-# instance, its length, its left and right nets
+# Resistor block, right to left, all 0.69 um wide and upright: the
+# instance, its length, the nets of its lower and upper heads
 set resistor_block {
     XRLIFT1   53 NDRAIN LIFT1
     XRLIFT2   53 LIFT2  LIFT1
@@ -324,22 +324,31 @@ set mirror_order FOFMOFOMOFOMOFOFOFMFOFOMFO
 set m_row [pattern $mirror_order {M XMM O XIBOTA_MIRROR F XIBCMFB_MIRROR}]
 set c_row [pattern $mirror_order {M XMMC O XIBOTA_CASCODE F XIBCMFB_CASCODE}]
 
-# 3 by 3 array, XMN1 in the middle, with the PMOS mirror and the ladder switch
+# 3 by 3 array, XMN1 in the middle, with the PMOS mirror and the ladder
+# switch. The array's rows end in one-finger dummies of its own finger.
 set width(b1) [band b1 [concat \
-    {{u XMN2_1} {u XMN2_2} {u XMN2_3} {g 2.4}} \
+    {{d XMM} {u XMN2_1} {u XMN2_2} {u XMN2_3} {d XMM} {g 2.4}} \
     {{d XMP1}} $p_row {{d XMP1} {g 2.4}} \
-    [lrepeat 4 {u XLSW}] {{g 2.4} {u XINVP} {u XPDP}}]]
+    [lrepeat 4 {u XLSW}] {{g 2.4} {u XINVP} {u XPDP} {g 2.4} {u XSUP1}}]]
 
-# cascode row beside the mirror row, start-up at the far end from the resistors
+# cascode row beside the mirror row, start-up at the far end from the
+# resistors, its pull-up split over this band and the one below
 set width(b2) [band b2 [concat \
-    {{u XMN2_4} {u XMN1} {u XMN2_5} {g 1.0}} \
+    {{d XMM} {u XMN2_4} {u XMN1} {u XMN2_5} {d XMM} {g 1.0}} \
     {{d XMMC}} $c_row {{d XMMC} {g 1.0}} \
-    {{u XSDN} {g 1.0} {u XSKICK} {u XSEN} {g 2.4} {u XSUP1} {u XSUP2}}]]
+    {{u XSDN} {g 1.0} {u XSKICK} {u XSEN} {g 2.4} {u XSUP2}}]]
 
 set width(b3) [band b3 [concat \
-    {{u XMN2_6} {u XMN2_7} {u XMN2_8} {g 1.0}} \
+    {{d XMM} {u XMN2_6} {u XMN2_7} {u XMN2_8} {d XMM} {g 1.0}} \
     {{d XMM}} $m_row {{d XMM} {g 1.0}} \
     {{u XMCB} {g 1.0} {u XPDN1} {u XPDN2} {u XPDN3} {g 1.0} {u XINVN}}]]
+
+# The resistor block stands left of the bands with the corridor's spines
+# over it, and the ladder spans both.
+set res_pitch [expr {$block_w + 1.13}]
+set block_right -1.2
+set block_left [expr {$block_right - ([llength $resistor_block] / 4 + 2) * $res_pitch - 0.6}]
+set corridor_x -2.0
 
 # --------------------------------------------------------------------------
 # ladder: 34 units and a dummy at each end, upright and abutting. Joints
@@ -347,6 +356,7 @@ set width(b3) [band b3 [concat \
 # and at the bottom after even ones, so VGCM and VCM come out on top of
 # units 3 and 9, VSS and LADDER_TOP at the bottom of units 1 and 34.
 
+set ladder_x $block_left
 set lower {VSS LADDER_TOP}
 set upper {VGCM VCM}
 zone ladder_lo $y $lower
@@ -358,7 +368,7 @@ zone ladder_hi $top $upper
 set y_bot [expr {$base + 1.645}]
 set y_top [expr {$base + $gy - 1.645}]
 for {set k 0} {$k <= 35} {incr k} {
-    set x0 [expr {$k * $gx}]
+    set x0 [expr {$ladder_x + $k * $gx}]
     set cx [expr {$x0 + $gx / 2.0}]
     box [um $x0] [um $base] [um $x0] [um $base]
     if {$k == 0 || $k == 35} {
@@ -374,12 +384,13 @@ for {set k 0} {$k <= 35} {incr k} {
     if {$k < 34} { hline metal1 $yj $cx [expr {$cx + $gx}] 0.4 }
 }
 # the left dummy's lower head joins unit 1's, which is VSS
-hline metal1 $y_bot [expr {$gx / 2.0}] [expr {1.5 * $gx}] 0.4
-strip_to ladder_lo VSS [expr {1.5 * $gx}] [expr {$y_bot - 0.2}]
-strip_to ladder_lo LADDER_TOP [expr {34.5 * $gx}] [expr {$y_bot - 0.2}]
-strip_to ladder_hi VGCM [expr {3.5 * $gx}] [expr {$y_top + 0.2}]
-strip_to ladder_hi VCM [expr {9.5 * $gx}] [expr {$y_top + 0.2}]
-set width(ladder) [expr {36 * $gx}]
+hline metal1 $y_bot [expr {$ladder_x + $gx / 2.0}] [expr {$ladder_x + 1.5 * $gx}] 0.4
+strip_to ladder_lo VSS [expr {$ladder_x + 1.5 * $gx}] [expr {$y_bot - 0.2}]
+strip_to ladder_lo LADDER_TOP [expr {$ladder_x + 34.5 * $gx}] [expr {$y_bot - 0.2}]
+strip_to ladder_hi VGCM [expr {$ladder_x + 3.5 * $gx}] [expr {$y_top + 0.2}]
+strip_to ladder_hi VCM [expr {$ladder_x + 9.5 * $gx}] [expr {$y_top + 0.2}]
+set width(ladder) [expr {$ladder_x + 36 * $gx}]
+set ladder_y $zone_y(ladder_lo)
 set y [expr {$top + [zone_height $upper] + 1.0}]
 
 # --------------------------------------------------------------------------
@@ -410,10 +421,16 @@ foreach net $spine_nets {
         set spine_x($net) [lindex [lsort -real $track_pts($gate_zone,$net)] 0]
         continue
     }
-    set spine_x($net) [expr {-1.0 - $k * 0.8}]
+    if {$net eq "KICK_PULL"} {
+        # the pull-up's two halves end one above the other, so their joint
+        # takes a short spine there and stays off the corridor
+        set spine_x($net) [lindex [lsort -real $track_pts(b2_lo,$net)] end]
+        continue
+    }
+    set spine_x($net) [expr {$corridor_x - $k * 0.8}]
     incr k
 }
-set corridor_left [expr {-1.0 - $k * 0.8}]
+if {$corridor_x - $k * 0.8 < $block_left + 0.5} { error "corridor wider than the resistor block" }
 
 foreach item [array names track_pts] {
     lassign [split $item ,] zname net
@@ -425,57 +442,92 @@ foreach item [array names track_pts] {
 }
 
 # --------------------------------------------------------------------------
-# resistor block: units flat and abutting, joints linked at the heads in
-# metal1, taps carried to the spines in metal2 over the resistor bodies
+# resistor block: upright units abutting, right to left, with a dummy at
+# each end. XRDEGEN and its dummy are shorter and hang from the same top
+# line. Joints are metal1 links at the heads, and the taps reach the spines
+# above in metal2 wherever no track zone lies.
 
-set x_block 0
-set y_block [expr {$y + 0.5}]
-set ry [expr {$block_w + 1.13}]
-set y0 $y_block
+proc clear_of_zones {y} {
+    global zone_y zone_nets
+    foreach name [array names zone_y] {
+        set top [expr {$zone_y($name) + [zone_height $zone_nets($name)]}]
+        if {$y > $zone_y($name) - 0.3 && $y < $top + 0.3} {
+            error "stub at y $y lies in zone $name"
+        }
+    }
+    return $y
+}
+
+# A dummy's heads sit on its own ring, which is contacted on its outer side
+# and joined there to every VSS track that passes over it.
+proc res_dummy {inst l x0 y0 side} {
+    global block_w res_pitch track_pts
+    box [um $x0] [um $y0] [um $x0] [um $y0]
+    magic::gencell [res_cell $block_w] $inst l $l guard 1 $side 100
+    set cx [expr {$x0 + $res_pitch / 2.0}]
+    set edge [expr {$side eq "viagl" ? $x0 : $x0 + $res_pitch}]
+    set y_top [expr {$y0 + $l + 5.29}]
+    foreach yh [list [expr {$y0 + 1.645}] [expr {$y_top - 1.645}]] { hline metal1 $yh $edge $cx 0.4 }
+    foreach item [array names track_pts *,VSS] {
+        set ty [track_y [lindex [split $item ,] 0] VSS]
+        if {$ty > $y0 + 0.5 && $ty < $y_top - 0.5} { via1 $edge $ty }
+    }
+    return [list $cx [expr {$y_top - 1.645}]]
+}
+
+set y_block 1.0
+set x [expr {$block_right - $res_pitch}]
+res_dummy DUMMY_R1 53 $x $y_block viagr
 set heads {}
 foreach {inst l lnet rnet} $resistor_block {
     # rings of unequal length must not share a side
-    if {$inst eq "XRDEGEN"} { set y0 [expr {$y0 + 0.6}] }
-    set yc [expr {$y0 + $ry / 2.0}]
-    box [um $x_block] [um $y0] [um $x_block] [um $y0]
-    # the VSS units have their rings contacted at both ends
-    set ends [expr {$inst in {XRBLEED10 XRDEGEN} ? 100 : 0}]
-    magic::gencell [res_cell $block_w] $inst l $l guard 1 viagt $ends viagb $ends
-    select cell $inst
-    rotate 90
-    select clear
-    set rx [expr {$x_block + $l + 5.29}]
-    lappend heads [list $lnet [expr {$x_block + 1.65}] $yc] [list $rnet [expr {$rx - 1.65}] $yc $rx]
-    set y0 [expr {$y0 + $ry}]
+    if {$inst eq "XRDEGEN"} { set x [expr {$x - 0.6}] }
+    set x [expr {$x - $res_pitch}]
+    set y0 [expr {$y_block + 53 - $l}]
+    box [um $x] [um $y0] [um $x] [um $y0]
+    magic::gencell [res_cell $block_w] $inst l $l guard 1
+    set cx [expr {$x + $res_pitch / 2.0}]
+    lappend heads [list $lnet $cx [expr {$y0 + 1.645}]] [list $rnet $cx [expr {$y0 + $l + 5.29 - 1.645}]]
 }
-set block_top $y0
+set x [expr {$x - $res_pitch}]
+lappend heads [concat VSS [res_dummy DUMMY_R2 44 $x [expr {$y_block + 9}] viagl]]
+if {abs($x - $block_left) > 0.01} { error "resistor block is not [expr {$block_right - $block_left}] um wide" }
+if {$y_block + 53 + 5.29 > $ladder_y - 0.3} { error "resistor block reaches the ladder" }
 
-# link heads of one net, tap the nets that leave the block
+# link heads of one net, tap the nets that leave the block. NDRAIN and
+# NGATE have their heads in a track zone, so a metal1 riser over their own
+# unit carries them into the gap beside the device row first.
+set tap_y(NDRAIN) [expr {$zone_y(b1_hi) - 0.9}]
+set tap_y(NGATE) [expr {$zone_y(b3_hi) - 0.9}]
 array set seen {}
 foreach head $heads {
     lassign $head net hx hy
     if {[info exists seen($net)]} {
         lassign $seen($net) px py
-        vline metal1 $px [expr {$py - 0.15}] [expr {$hy + 0.15}] 0.3
         hline metal1 $hy [expr {min($px, $hx) - 0.15}] [expr {max($px, $hx) + 0.15}] 0.3
     }
     set seen($net) [list $hx $hy]
-    if {$net in {NDRAIN NGATE DEGEN}} { stub_to_spine $net $hx $hy }
+    if {$net in {NDRAIN NGATE DEGEN} && ![info exists tapped($net)]} {
+        set ty $hy
+        if {[info exists tap_y($net)]} {
+            set ty $tap_y($net)
+            vline metal1 $hx [expr {min($hy, $ty) - 0.15}] [expr {max($hy, $ty) + 0.15}] 0.3
+        }
+        stub_to_spine $net $hx [clear_of_zones $ty]
+        set tapped($net) 1
+    }
 }
-# VSS head of XRBLEED10 onto its ring's end
-lassign [lindex $heads 25] net hx hy rx
-hline metal1 $hy $hx $rx 0.3
-set vss_block [list $hx $hy]
 
 # --------------------------------------------------------------------------
-# decoupling: MIM units right of the resistor block, each top plate facing
-# its output's spine, the bottom-plate bars joined below to VSS in metal4
+# decoupling: MIM units over the ladder, right of the corridor and below
+# the VGCM and VCM ports, each top plate facing its output's spine. A VSS
+# ring in metal4 closes round them and takes the bottom-plate bars.
 
-set mx [expr {$x_block + 53 + 5.29 + 3.0}]
-set my [expr {$y + 1.5}]
+set mx [expr {$corridor_x + 1.0}]
+set my [expr {$ladder_y + 1.5}]
 set mcell [expr {$mim_w + 1.86}]
+set mim_h [expr {$mim_w + 0.4}]
 set mim_vss_y [expr {$my - 0.8}]
-set bars {}
 set spine_x(VGCM) $mx
 set mx [expr {$mx + 1.5}]
 foreach {inst net} $mims {
@@ -486,7 +538,7 @@ foreach {inst net} $mims {
     if {$inst eq "XCVCM1"} { set mx [expr {$mx + 1.0}] }
     box [um $mx] [um $my] [um $mx] [um $my]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $mim_w l $mim_w
-    set yc [expr {$my + ($mim_w + 0.4) / 2.0}]
+    set yc [expr {$my + $mim_h / 2.0}]
     if {$inst eq "XCVCM1"} {
         # mirrored, so its top plate faces the VCM spine on its right
         select cell $inst
@@ -500,18 +552,23 @@ foreach {inst net} $mims {
         hline metal4 $yc [expr {$sx - 0.2}] [expr {$mx + 2.0}] 0.6
     }
     vline metal4 $bar [expr {$mim_vss_y - 0.3}] [expr {$my + 0.5}] 0.48
-    lappend bars $bar
     set mx [expr {$mx + $mcell}]
 }
 set mim_right $mx
 foreach net {VGCM VCM} {
-    via3 $spine_x($net) [expr {$my + ($mim_w + 0.4) / 2.0}]
-    spine_point $net [expr {$my + ($mim_w + 0.4) / 2.0}]
+    via3 $spine_x($net) [expr {$my + $mim_h / 2.0}]
+    spine_point $net [expr {$my + $mim_h / 2.0}]
     lappend track_pts(ladder_hi,$net) $spine_x($net)
     via2 $spine_x($net) [track_y ladder_hi $net]
     spine_point $net [track_y ladder_hi $net]
 }
-set y_top_edge [expr {max($block_top, $my + $mim_w + 0.4) + 1.5}]
+set ring_l [expr {$spine_x(VGCM) - 1.0}]
+set ring_r [expr {$mim_right + 0.8}]
+set ring_t [expr {$my + $mim_h + 0.8}]
+hline metal4 $ring_t [expr {$ring_l - 0.3}] [expr {$ring_r + 0.3}] 0.6
+vline metal4 $ring_l $mim_vss_y $ring_t 0.6
+vline metal4 $ring_r $mim_vss_y $ring_t 0.6
+set y_top_edge [expr {max($y, $ring_t + 0.3) + 0.5}]
 
 # --------------------------------------------------------------------------
 # supplies: VSS strap on the left edge, VDD strap on the right
@@ -519,18 +576,14 @@ set y_top_edge [expr {max($block_top, $my + $mim_w + 0.4) + 1.5}]
 set right 0
 foreach name [array names width] { set right [expr {max($right, $width($name))}] }
 set right [expr {max($right, $mim_right)}]
-set vss_x [expr {$corridor_left - 2.0}]
+set vss_x [expr {$block_left - 1.3}]
 set vdd_x [expr {$right + 2.0}]
 foreach item [array names track_pts] {
     lassign [split $item ,] zname net
     if {$net eq "VSS"} { lappend track_pts($item) $vss_x; via2 $vss_x [track_y $zname $net] }
     if {$net eq "VDD"} { lappend track_pts($item) $vdd_x; via2 $vdd_x [track_y $zname $net] }
 }
-lassign $vss_block hx hy
-via1 $hx $hy
-hline metal2 $hy [expr {$vss_x - 0.2}] $hx 0.3
-via2 $vss_x $hy
-hline metal4 $mim_vss_y [expr {$vss_x - 0.3}] [expr {[lindex $bars end] + 0.24}] 0.6
+hline metal4 $mim_vss_y [expr {$vss_x - 0.3}] [expr {$ring_r + 0.3}] 0.6
 via3 $vss_x $mim_vss_y
 
 # --------------------------------------------------------------------------
