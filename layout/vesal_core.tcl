@@ -261,15 +261,17 @@ set cap_columns {
 # the centre column send their top plate left and their bottom plate right;
 # the right half is drawn mirrored, so the wiring is too. In the two centre
 # gaps a VSS line keeps the X lines off the CMFB's nets, and the X lines take
-# mirrored places.
+# mirrored places. Beside Cin a VSS line keeps the G lines off the F lines,
+# which carry the opposite output in the hold and would add positive
+# feedback onto the floating G nodes.
 set cap_gaps {
     {}
     {KP KN}
     {LP LN XP XN}
-    {SFP SFN GP GN}
+    {SFP SFN VSS GP GN}
     {XP XN VSS OUTP OUTN RPO RNO}
     {RPC CMC RNC VSS XP XN}
-    {GP GN SFP SFN}
+    {GP GN VSS SFP SFN}
     {XP XN LP LN}
     {KP KN}
     {}
@@ -993,8 +995,13 @@ set sw_inner 8.0
 # swapped, so every X and G track has the mirror images of its partner's
 # neighbours. INP and INN lie between the supplies, which run the full
 # width, and below every line that drops from the array.
-set channel_nets {VCM VGCM VB CMC VDD INP|INN VSS RPC|RNC RPO|RNO OUTN SFP LP
-    KP XP GP GN XN KN LN SFN OUTP}
+# Each X track runs beside the other side's F track on purpose. The 8 fF
+# that this adds a side is positive feedback at X. It balances the sample
+# charge that INP's wiring to X sends into VCM while P1 still resets X, and
+# the X-F wiring beyond the units' own plates, which together would hold
+# the gain about 0.7% low.
+set channel_nets {VCM VGCM VB CMC VDD INP|INN VSS RPC|RNC RPO|RNO OUTN LP KP
+    SFN XP GP GN XN SFP KN LN OUTP}
 set mirror_strips 1
 lassign [place_row sw up $phases $channel_nets [list \
     [expr {-$sw_inner - $sw_half}] $sw_left $sw_inner $sw_right] -1 1 0] sw_xl sw_xr
@@ -1084,8 +1091,8 @@ set ota_zones {bias_n_lo bias_n_hi bias_p_lo bias_p_hi top_p_lo top_p_hi
     out_n_lo out_n_hi out_p_lo out_p_hi}
 
 # Nets that come down from the channel between the two switch halves. The
-# G lines run innermost with an output line beside each, and CMC and VB
-# stay outside the outputs, away from the G lines.
+# G lines run innermost, with a VSS shield between each and the outputs,
+# and CMC and VB stay outside the outputs.
 array set spine_x {GP -1 GN 1 OUTP -3 OUTN 3 CMC -5 VB 5}
 set spine_x(ZP) [expr {$cc_left - 0.8}]
 set spine_x(ZN) [expr {$cc_right + $cc_w + 1.86 + 0.8}]
@@ -1098,6 +1105,14 @@ foreach net [array names spine_x] {
     foreach zname $zones {
         if {[info exists track_pts($zname,$net)]} { spine_tap $net $zname }
     }
+}
+
+# G shields, from the sinks' VSS track to the top of the channel
+foreach {name x} {VSS< -2 VSS> 2} {
+    spine $name VSS $x
+    spine_tap $name sink_n_lo
+    spine_tap $name sw_hi
+    spine_point $name [track_y sw_hi OUTP]
 }
 
 # Miller capacitors: top plate to O1, bottom plate's bar to the resistor
