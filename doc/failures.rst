@@ -362,3 +362,61 @@ Bias block's own configuration met only on the schematic
    power-down pull-up. Start-up reads the same to three digits as with the
    whole OTA and CMFB as loads (0.058 µs at tt_27 and 0.104 µs at ss_105,
    ``signoff sim`` runs of ``bias`` on the extracted bias block).
+
+Gain of the drawn core 1% high
+   The function rows read 8.46 mV at tt_27 and 9.77 mV at ff_105 (the CI run
+   of commit abaf060, extracted core), and the error grew with the sample.
+   The settle bench's new gain figure read 0.5052 at tt_27 and 0.5060 at
+   ff_105, 1.04% and 1.20% high. Each OTA input line ran beside a net of the
+   opposite output: GP beside OUTP in the corridor under the array and beside
+   SFN in the array gap, and the same on the N side. These 15 fF onto the
+   floating G nodes are positive feedback and gave +1.91%. Edits of the
+   couplings in copies of the extracted netlist (``settle`` at tt_27) found
+   the rest:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Coupling
+        - Value a side
+        - Share of the gain
+      * - G to the other side's output and F
+        - 3.4 to 4.2 fF each
+        - +1.91%
+      * - G to its own side's output and F, and the rest of G's wiring
+        - 0.4 to 1.2 fF each
+        - -0.41%
+      * - INP to X
+        - 1.91 fF
+        - -0.37%
+      * - X to F beyond the units' plates
+        - 1.7 and 2.2 fF
+        - -0.19%
+      * - X to the other side's output and F
+        - 0.6 to 1.2 fF each
+        - +0.10%
+      * - everything else
+        -
+        - about -0.02%
+
+   The INP to X term loses charge because the sampler steps its plates as
+   CLK falls, while P1 still ties X to VCM, so the charge that the step
+   couples onto X goes into VCM. About 0.8 fF of it is the input switch's
+   own drain-to-source layout.
+
+   The first attempt put VSS lines between the F and G lines in the gaps
+   beside Cin and VSS spines between the G and output spines. The gain went
+   to 0.4969 at tt_27 and 0.4965 at ff_105, 0.6% low, and the function rows
+   to 5.18 and 5.86 mV. The second attempt kept the shields and reordered the
+   channel so that each X track runs beside the other side's F track
+   (7.7 and 8.0 fF), which adds about +0.75% and balances the INP to X and
+   X to F losses. Both terms scale with the plates and the channel's length,
+   so they track over the corners: the gain is 0.49999 at tt_27, 0.50001 at
+   ff_105, 0.50016 at ss_105 and 0.50006 at ss_m40, and the function rows read
+   0.35 mV at tt_27 and 0.45 mV at ff_105. The balance would move if the
+   sampler's step moved against P1 or the channel's tracks changed length.
+   Nominal residual offset went from -0.094 to -0.146 mV, the 30 samples at
+   tt_27 span -0.377 to +0.125 mV, and memory rose to 0.037 mV at ff_105
+   (``signoff sim`` runs of ``settle``, ``top`` and ``offset`` on the
+   extracted core, with the bias block and the phase generator as they were
+   being drawn).
