@@ -19,13 +19,12 @@ RRUN RUNS RUN 1k
 
 XDUT VDD 0 CLK RUN P1 P1B P1E P1EB P2 P2B vesal_phases
 
-* switch gates
-CP1 P1 0 250f
-CP1B P1B 0 250f
-CP1E P1E 0 250f
-CP1EB P1EB 0 250f
-CP2 P2 0 250f
-CP2B P2B 0 250f
+* the drawn core's load on each phase line, switch gates and wiring
+VVCM VCMS 0 {0.265*vdd}
+RVCM VCMS VCM 1k
+CVCM VCM 0 2p
+.include benches/wire_loads.spice
+XLOAD P1 P1B P1E P1EB P2 P2B VCM VDD 0 vesal_phase_loads
 
 .tran 20p 1900n
 .save v(clk) v(p1) v(p1b) v(p1e) v(p1eb) v(p2) v(p2b) i(vsup)
