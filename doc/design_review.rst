@@ -228,3 +228,69 @@ finding was checked against the project, and the plan was fixed.
        OTA went from 20 µA to 22 µA (``doc/failures.rst``).
      - ``model_bgbw`` at every corner and the fault ``cc_double``, which
        doubles the Miller capacitors and must fail that row, in the CI run of 2026-12-20 on commit abaf060.
+
+Third reading: the whole macro drawn
+------------------------------------
+
+A third reading, held once the specification was built and before the rest
+of the macro was drawn, worked through the plan's section on drawing the bias
+block, the phase generator and the assembly. Its rows follow. Rows 24 to 27
+concern the assembly of ``vesal_top`` and ``vesal``, which is not drawn yet,
+and their fixes stand in the plan until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Once ``vesal_bias`` is drawn, the start-up fault, which patched only
+       its schematic, no longer reaches the benches, which simulate the
+       extraction, and a patched schematic alone fails LVS.
+     - serious
+     - ``tests/faults/startup_dead.patch`` moves the kick device's gate in
+       ``spice/vesal_bias.spice`` and in the connection table of
+       ``layout/vesal_bias.tcl`` together, and its build is ``make gds``,
+       which redraws every drawn block.
+     - The fault ``startup_dead``, caught by the row ``startup`` at every
+       corner in RUN_NAME.
+   * - 24
+     - CI is bound by core-minutes, and splitting the ``top`` bench would
+       take its figures from five locked rows.
+     - serious
+     - ``top`` stays one bench. ``.ci/run`` starts the small configurations
+       beside ``signoff/vesal.toml``, each in its own build folder, and the
+       README gives the measured time. The sequencer is routed once in the
+       build stage when the assembly needs its GDS.
+     - The time of RUN_NAME in the README. The routed sequencer's build stage
+       is not written yet.
+   * - 25
+     - The drawn core's transfer error was about 1.1% of full scale, against
+       a static budget of 0.25%, and the assembly could add more.
+     - moderate
+     - The cause was found in the core's layout and removed
+       (``doc/failures.rst``, "Gain of the drawn core 1% high"). The gain is
+       within 0.03% of 0.5 at every corner. The assembly's share is still to
+       be measured when ``vesal_top`` is drawn.
+     - The rows ``function_tt`` and ``function`` and the gain table of the
+       datasheet, in RUN_NAME. The comparison on ``vesal_top``'s extraction
+       is not run yet.
+   * - 26
+     - The area budget counted a smaller sequencer than the flow's 70 by 70 µm
+       die.
+     - moderate
+     - The macro is budgeted at 100,000 µm². The drawn blocks take 58,310 µm²
+       (core) and 13,664 µm² (bias) and PHASES_AREA µm² (phases), from
+       signoff's LVS.
+     - Not covered yet: the macro is not drawn.
+   * - 27
+     - The promise of 5 fF on INP and INN cannot hold, and no bench sees the
+       pin's capacitance.
+     - moderate
+     - The pin capacitance is to be measured on the extracted macro with the
+       input switch open, and published.
+     - Not covered yet: the macro is not drawn.

@@ -13,7 +13,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
 
-# keep the block's aspect ratio
+# keep the block's aspect ratio, 900 pixels on its longer side
 box = view.active_cellview().cell.dbbox()
-width = 900
-view.save_image(png, width, int(width * box.height() / box.width()))
+scale = 900 / max(box.width(), box.height())
+view.save_image(png, round(scale * box.width()), round(scale * box.height()))

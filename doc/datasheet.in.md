@@ -59,8 +59,9 @@ mismatch rows run 30 fixed-seed samples at tt_27 and ss_m40.
 ## Characteristics
 
 Each figure names its source. "extracted" means that the bench simulated the
-Magic extraction of the drawn `vesal_core`, with the blocks in parentheses
-still simulated from their schematics. "schematic" means the hand-written
+Magic extraction of the drawn blocks it holds (`vesal_core`, `vesal_bias` and
+`vesal_phases`), with any block in parentheses still simulated from its
+schematic. "schematic" means the hand-written
 netlists with the drawn core's wire loads. "model" means the Python model,
 fitted at the same corner from block simulations that its own bench runs.
 Margins are the distance to the nearer limit.
@@ -73,16 +74,26 @@ Margins are the distance to the nearer limit.
 
 ## Layout
 
+The core, the bias block and the phase generator are drawn, each by its own
+Magic script, and pass DRC in Magic and KLayout and netgen LVS. They are not
+yet assembled into one macro.
+
+| Block | Width | Height | Area |
+|---|---|---|---|
+| vesal_core | 190.5 µm | 306.2 µm | 58,310 µm² |
+| vesal_bias | 149.6 µm | 91.3 µm | 13,664 µm² |
+| vesal_phases | 57.7 µm | 159.6 µm | 9,211 µm² |
+
 ![vesal_core layout](vesal_core_layout.png)
 
-*vesal_core (the OTA, the CMFB and the switch network with every capacitor),
-188.5 µm by 306.2 µm.*
+*vesal_core, the OTA, the CMFB and the switch network with every capacitor.*
 
-## Open items
+![vesal_bias layout](vesal_bias_layout.png)
 
-Rows that are missed or parts that are not built yet, from the project's
-pending list.
+*vesal_bias, the beta multiplier, its mirrors, the VCM and VGCM ladder and
+the decoupling.*
 
-| Item | Reason |
-|---|---|
-{pending}
+![vesal_phases layout](vesal_phases_layout.png)
+
+*vesal_phases, the clock gate, the delays and the six phase drivers along its
+top edge.*
