@@ -420,3 +420,37 @@ Gain of the drawn core 1% high
    (``signoff sim`` runs of ``settle``, ``top`` and ``offset`` on the
    extracted core, with the bias block and the phase generator as they were
    being drawn).
+
+Phase timing lost to the drawn wiring
+   The first draw of ``vesal_phases`` put 10 to 47 fF of wiring on every
+   internal net of a generator whose gates had been sized for about 2 fF,
+   and its RC delays stacked on top. P2 then rose 4.62 ns after CLK fell at
+   ss_105 on the extraction, against 2.68 ns on the schematic and the 3 ns of
+   the row ``p2_rise``. One chain, from CLK falling through the lead and clear
+   delays to P2 rising, sets ``p2_rise`` at ss and ``nonoverlap`` and
+   ``p1e_lead`` at ff, and gate delay spreads about 1.8 times between those
+   corners where the RC delay spreads about 1.4 times. The margin therefore
+   has to come from an early fall of P1E and from the RC delays, not from
+   more gate delay. The lead and clear delays went to one resistor unit each
+   and the hold-end capacitor from six units to two, the gates on the chain
+   were widened, the P1E pre-driver's load was halved, and the sizes were
+   tuned on the extraction. With the drawn core's phase loads every timing
+   row then keeps 0.1 ns of margin at the four locked and the two crossed
+   ss_lowrc corners (``signoff sim`` runs of ``phases`` on the extracted
+   block). The schematic alone is now about 40% faster than the drawn block
+   and misses ``output_hold``, ``nonoverlap`` and ``p1e_lead``, so no bench
+   runs it.
+
+P1E lead shortened by a stop
+   When RUN fell on its slow edge, the clock gate's NAND tripped before the
+   P1E NAND and cut the P1E lead by 0.08 ns at ff_105. The clock gate's RUN
+   PMOS went from 4 to 1.5 µm, so the P1E NAND trips first.
+
+Phase loads of 250 fF
+   The ``phases`` bench loaded every line with 250 fF. The drawn core puts
+   its switch gates and 13 to 46 fF of wiring on each line, with up to 56 fF
+   between neighbouring phase lines (P1E and P1EB, P1 and P1B, P1B and P2).
+   ``scripts/wire_loads.py`` now writes the core's switch transistors and
+   wiring on the phase nets as ``vesal_phase_loads``, and the bench uses it.
+   On the old generator the real loads moved ``nonoverlap`` at ff_105 from
+   0.568 to 0.551 ns and ``p1e_lead`` from 0.541 to 0.584 ns.

@@ -30,18 +30,22 @@ output is OUTP - OUTN = 0.5 (INP - INN) in terms of the sampler's voltage, and
 
 ## Results
 
-`vesal_core` is drawn, and the benches that run it (`top`, `settle`,
-`offset`, `pd` and `core`) simulate its extraction, with the bias block and
-the phase generator still on their schematics. The benches that open the
-core's loops (`ota`, `loop`, `noise`, `ota_offset`) and the `bias` and
-`phases` benches run the schematics, with the drawn core's wire loads from
-`benches/wire_loads.spice` attached. The `model` bench fits the behavioural
-model at each corner and compares its settling time with a transistor run of
-the extracted core. `logic` runs the sequencer's RTL, and `flow` routes the
-sequencer with the kit's standard cells. signoff's own table calls every
-figure "schematic" whenever any block of its bench is schematic, so the
-source column below is taken from the configuration. Input-referred figures
-are output figures divided by the gain of 0.5.
+The core (`vesal_core`), the bias block (`vesal_bias`) and the phase
+generator (`vesal_phases`) are drawn, each by its own Magic script, and every
+bench that instantiates one of them simulates its extraction: `top`,
+`settle`, `offset`, `pd`, `bias`, `phases` and the three blocks' own benches.
+The benches that open the core's loops (`ota`, `loop`, `noise`,
+`ota_offset`) run the core's schematic blocks with the drawn core's wire
+loads from `benches/wire_loads.spice` attached, which
+`scripts/wire_loads.py` writes from the core's extraction. The `model` bench
+fits the behavioural model at each corner and compares its settling time with
+a transistor run of the extracted core. `logic` runs the sequencer's RTL, and
+`flow` routes the sequencer with the kit's standard cells. The three blocks
+are not yet assembled into one drawn macro, so the wires between them are
+ideal in the benches. signoff's own table calls every figure "schematic"
+whenever any block of its bench is schematic, so the source column below is
+taken from the configuration. Input-referred figures are output figures
+divided by the gain of 0.5.
 
 The table below is the one in the [datasheet](doc/datasheet.md), which also
 has the pins, the timing and the main curves.
@@ -145,16 +149,26 @@ Everything that is not met or not built yet is listed, with its reason, in
 
 ## Layout
 
-![vesal_core layout](doc/vesal_core_layout.png)
+Three blocks are drawn, each by one short Magic Tcl script in `layout/` that
+places the kit's own device generators and wires them itself. The scripts
+share only the geometry primitives of `layout/geometry.tcl` (a rectangle, a
+via, a straight wire, a label). Each block passes signoff's DRC in Magic and
+KLayout and its netgen LVS in its own configuration. The sizes come from
+signoff's LVS in the CI run of CI_COMMIT.
 
-`vesal_core` (the OTA, the CMFB and the switch network with every capacitor)
-is drawn by `layout/vesal_core.tcl`, which places the kit's own device
-generators in Magic and wires them itself. It is 188.5 µm wide and 306.2 µm
-tall (57,699 µm²), passes signoff's DRC in Magic and KLayout and its netgen
-LVS, and carries 3.3 pF of extracted wiring capacitance (Magic's extraction in
-`make layout` at commit abaf060). The bias block and
-the phase generator are not drawn yet and are simulated from their
-schematics.
+| Block | Width | Height | Area |
+|---|---|---|---|
+| vesal_core | 190.5 µm | 306.2 µm | 58,310 µm² |
+| vesal_bias | 149.6 µm | 91.3 µm | 13,664 µm² |
+| vesal_phases | 57.7 µm | 159.6 µm | 9,211 µm² |
+
+The blocks are not assembled yet. `vesal_top`, the three blocks with the
+wires between them, and `vesal`, the macro with the routed sequencer, its
+pins and its LEF, stand in `signoff/pending`.
+
+### vesal_core
+
+![vesal_core layout](doc/vesal_core_layout.png)
 
 The capacitor array of 250 fF units sits on top, with each capacitor's P and
 N units in one column as P N N P, mirrored as N P P N, and a ring of dummy
@@ -166,18 +180,57 @@ with dummies at both ends. The CM-loop pairs sit as B A A B, the other
 matched devices alternate unit by unit with dummies at the row ends, and Cs
 and Cr, which have one unit a side, sit in the array's centre column. The
 phase lines reach each switch half from its own outer edge, so none runs
-beside a G or X wire. The two halves are exact mirror images, the channel
-tracks read the same from either end with P and N swapped, and a VSS line in
-each of the array's centre gaps keeps the X lines off the CMFB's nets. An
-earlier draw coupled 9.2 fF from K_N onto X_P against 0.3 fF from K_P onto
-X_N, which gave 0.62 mV of residual offset with nominal devices (extracted
-core, a `signoff sim` run of `offset` on the layout of commit a172053, see
-`doc/failures.rst`).
+beside a G or X wire. The two halves are exact mirror images, and the channel
+tracks read the same from either end with P and N swapped.
+
+The G lines, which float on Cin through the hold, run between VSS lines in
+the array gaps beside Cin and between VSS spines in the corridor below the
+array, so no output or F line runs beside them. An earlier draw ran each G
+line beside a net of the opposite output, 15 fF of positive feedback in all,
+and the gain read 1.04% high at tt_27 and 1.20% high at ff_105. In the
+channel each X track now runs beside the other side's F track (about 8 fF),
+which balances the charge lost through the INP to X and X to F wiring and
+brings the gain within 0.03% of 0.5 at every corner (`doc/failures.rst`).
+That balance rests on the channel's track lengths and on the sampler's step
+arriving while P1 still holds X, so a change to either needs the gain table
+of the datasheet checked again.
 
 Every core transistor is written in its schematic as one finger and a count
 (`W` of a finger, `m` fingers), exactly as drawn. The kit's models are binned
 by finger width, and a schematic with one wide device per transistor did not
 predict the drawn circuit (see `doc/failures.rst`).
+
+### vesal_bias
+
+![vesal_bias layout](doc/vesal_bias_layout.png)
+
+The PMOS mirror (XMP1 to XMP4) is one row of equal 4 µm fingers at L = 1 µm,
+interleaved so that every device's centroid sits on the row's middle, with
+dummies at the ends. XMN1 sits in the middle of a 3 by 3 array with the
+eight XMN2 units, with a dummy at each row end. The output mirror and its
+cascodes take two rows beside each other in the same order, so the OTA's
+22 µA and the CMFB's 20 µA are 11 and 10 fingers against the reference's 5.
+The resistors of the beta multiplier stand upright in one block at the far
+end from the start-up devices, with a dummy at each end. The 34 ladder units
+run in one row across the top with a dummy at each end, and the decoupling
+MIM units sit over the ladder inside a VSS ring, under the VCM and VGCM
+ports. IBOTA, IBCMFB, VCM and VGCM leave on the top edge, which will face the
+core, and VDD and VSS run as straps down the two sides.
+
+### vesal_phases
+
+![vesal_phases layout](doc/vesal_phases_layout.png)
+
+The six drivers sit in one row along the top edge, which will face the
+core's phase entries, in the pairs P1 and P1B, P2 and P2B, P1E and P1EB, so
+that the edges of each pair stay aligned. The logic rows follow below, and
+the delay resistors and MOS capacitors sit at the bottom, away from the
+drivers' supply current, next to the CLK and RUN entries. The generator's
+delays were sized on its extraction with the load that the drawn core puts
+on each phase line (its switch gates and wiring, `vesal_phase_loads` in
+`benches/wire_loads.spice`). Its schematic holds no wire loads, because LVS
+refuses them, and run on its own it is about 40% faster than the drawn block,
+so it does not meet the timing rows: every bench runs the extraction.
 
 ## Pins
 
@@ -205,11 +258,13 @@ make test                     # the measurement scripts and the model against kn
 
 `CORNER` and `TEMP` name one of the corners tt 27, ss -40, ss 105 and ff 105.
 `make mc` runs the offset bench with its 30 fixed-seed mismatch samples, and
-`make signoff` runs the whole sign-off. `make gds` draws the core's layout
-only, and `make layout` draws it, runs signoff's DRC (Magic and KLayout), LVS
-(netgen) and extraction on it, and renders `doc/vesal_core_layout.png`.
-`make sim`, `make mc` and `make signoff` draw the layout first, because the
-benches that run the core simulate its extraction.
+`make signoff` runs the whole sign-off. `make gds` draws every block that has
+a script in `layout/` (`make gds-vesal_bias` draws one), and `make layout`
+draws them, runs signoff's DRC (Magic and KLayout), LVS (netgen) and
+extraction on each in its own configuration, and renders
+`doc/BLOCK_layout.png`. `make sim`, `make mc` and `make signoff` draw the
+layouts first, because the benches simulate their extraction. `make
+wire-loads` extracts the core and writes `benches/wire_loads.spice` from it.
 
 `make model CORNER=tt TEMP=27` fits the behavioural model at one corner from
 its own block runs and prints its figures. `make logic` runs the sequencer's
@@ -230,45 +285,46 @@ specification's limits in `signoff/vesal.limits.toml`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
-There are three configurations. `signoff/vesal.toml` holds every row of the
-specification and the project's own, with `vesal_core` listed with its
-layout, so that `settle`, `top`, `offset` and `pd` simulate the extracted
-core. `signoff/vesal_core.toml` checks the drawn core alone (DRC, LVS,
-extraction, and its settling with the phases and bias currents driven by the
-bench). `signoff/vesal_crossed.toml` holds the crossed corners where a row
-was once missed (see `doc/corners.rst`).
+There are five configurations. `signoff/vesal.toml` holds every row of the
+specification and the project's own, with `vesal_core`, `vesal_bias` and
+`vesal_phases` listed with their layouts, so that every bench that
+instantiates one of them simulates its extraction. `signoff/vesal_core.toml`,
+`signoff/vesal_bias.toml` and `signoff/vesal_phases.toml` check each drawn
+block alone: DRC, LVS, extraction and one row on the block with the rest of
+its surroundings driven by the bench as transistors (the core's settling,
+the bias block's start-up and the phase generator's non-overlap).
+`signoff/vesal_crossed.toml` holds the crossed corners where a row was once
+missed or is thin, with the auto-zero margin and the phase timing rows (see
+`doc/corners.rst`).
 
 Four planted faults show that the checks can fail. `startup_dead` moves the
-start-up device's gate in the bias block and must fail the start-up row,
-`cc_double` doubles the Miller capacitors of the OTA's schematic and must
-fail the model's beta times GBW row, and `ready_early` raises READY one clock
-early and must fail the sequencer's bench, all in `signoff/vesal.toml`.
-`pair_gate_swap` in `signoff/vesal_core.toml` ties one device of the input
-pair to the wrong gate in the layout script and must fail LVS.
+start-up device's gate in the bias block, in its schematic and in its layout
+script's connection table together, is rebuilt by `make gds` and must fail
+the start-up row. `cc_double` doubles the Miller capacitors of the OTA's
+schematic and must fail the model's beta times GBW row, and `ready_early`
+raises READY one clock early and must fail the sequencer's bench, all in
+`signoff/vesal.toml`. `pair_gate_swap` in `signoff/vesal_core.toml` ties one
+device of the input pair to the wrong gate in the layout script and must fail
+LVS.
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation
-library and its gate-level netlist from source, runs `make test` and `make
-layout`, then `signoff run` on each configuration in `signoff/`, and last
-`make datasheet`. On 8 cores the whole CI run took 1977 s (33 minutes) in a
-fresh clone of commit abaf060 on 2026-12-20, with an empty HOME, and every
-configuration ended in SIGNOFF PASS. Later runs on commits 24153ce and
-84e6845, which differ from abaf060 only in documents, one bench comment, the
-datasheet generator and the Makefile, took 1779 s and 1712 s (about 29
-minutes) and gave the same values.csv. Most of that time goes to the extracted
-core: with every core busy, `top` took 15 to 17 minutes a corner and each of
-the 60 offset samples about 80 s.
+library and its gate-level netlist from source, runs `make test`, draws every
+block with `make gds`, then runs `signoff run` on each configuration in
+`signoff/`, the small ones beside `signoff/vesal.toml` in their own build
+folders, renders the layout pictures and last runs `make datasheet`.
+CI_TIME_TEXT
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | spice/ | one block a file, then `vesal_core` and the analog top `vesal_top` that include them |
-| layout/ | the Magic Tcl script that draws `vesal_core`, and the script that renders its picture |
+| layout/ | one Magic Tcl script a drawn block, the geometry primitives they share, and the script that renders their pictures |
 | rtl/ | the sequencer and its cosimulation wrapper |
-| benches/ | one ngspice deck a bench, the bench sampler, the wire loads of the schematic blocks, and the sequencer's SystemVerilog bench and reset test |
-| scripts/ | measurement code that the benches source, the sequencer's bench runner, the flow's figures, the gate-level netlist writer and the datasheet generator |
+| benches/ | one ngspice deck a bench, the bench sampler, the drawn core's wire loads (written by `scripts/wire_loads.py`), and the sequencer's SystemVerilog bench and reset test |
+| scripts/ | measurement code that the benches source, the sequencer's bench runner, the flow's figures, the gate-level netlist writer, the wire-load writer and the datasheet generator |
 | model/ | the behavioural model, its command bench and its block decks |
 | flow/ | the sequencer's OpenROAD configuration and its script |
 | signoff/ | the sign-off configurations, the copy of the limits and the pending list |
 | tests/ | tests of the scripts and the model, with their cases, and the planted faults |
-| doc/ | the datasheet with its template and plots, the design review, the design failures, the crossed corners and the layout picture |
+| doc/ | the datasheet with its template and plots, the design review, the design failures, the crossed corners and the layout pictures |
