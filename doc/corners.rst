@@ -149,3 +149,37 @@ read, on the schematic with the drawn core's wire loads, a differential
 auto-zero margin of 58.5 degrees at ss_lowrc_m40 and 57.1 degrees at
 ss_lowrc_105, and at ff_highrc_105 a hold-loop crossover of 45.4 MHz with a
 margin of 84.7 degrees. The other crossed corners were not run again.
+
+Phase timing
+------------
+
+Once ``vesal_phases`` was drawn and its delays were sized on its
+extraction, the phase timing rows joined the auto-zero margin in
+``signoff/vesal_crossed.toml``, with ``vesal_phases`` listed there with its
+layout. The ss_lowrc corners keep the slow transistors of ss with the faster
+RC of low resistors and capacitors, so they are the crossings between the
+corner that sets ``p2_rise`` and the one that sets ``nonoverlap`` and
+``p1e_lead``. ``phases`` on the extracted block with the drawn core's phase
+loads read, in ``signoff sim`` runs made while the block was drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - output_hold
+     - p2_rise
+     - nonoverlap
+     - p1e_lead
+   * - ss_lowrc_m40
+     - 5.15 ns
+     - 2.67 ns
+     - 1.04 ns
+     - 1.11 ns
+   * - ss_lowrc_105
+     - 5.24 ns
+     - 2.55 ns
+     - 1.06 ns
+     - 1.06 ns
+
+The other crossed corners of the table above were not run on the drawn phase
+generator.

@@ -284,7 +284,7 @@ and their fixes stand in the plan until it is.
        die.
      - moderate
      - The macro is budgeted at 100,000 µm². The drawn blocks take 58,310 µm²
-       (core) and 13,664 µm² (bias) and PHASES_AREA µm² (phases), from
+       (core) and 13,664 µm² (bias) and 9,211 µm² (phases), from
        signoff's LVS.
      - Not covered yet: the macro is not drawn.
    * - 27
