@@ -85,7 +85,7 @@ logic:
 
 # datasheet from the last `signoff run` of each configuration
 RUN ?= the sign-off run in build/signoff
-SIGNOFF_CONFIGS := signoff/vesal.toml signoff/vesal_core.toml signoff/vesal_crossed.toml
+SIGNOFF_CONFIGS := signoff/vesal.toml signoff/vesal_core.toml signoff/vesal_bias.toml signoff/vesal_phases.toml signoff/vesal_crossed.toml
 
 datasheet:
 	python3 scripts/datasheet.py --run "$(RUN)" --out doc/datasheet.md --readme README.md $(SIGNOFF_CONFIGS)
