@@ -274,7 +274,7 @@ and their fixes stand in the plan until it is.
      - moderate
      - The cause was found in the core's layout and removed
        (``doc/failures.rst``, "Gain of the drawn core 1% high"). The gain is
-       within 0.03% of 0.5 at every corner. The assembly's share is still to
+       within 0.05% of 0.5 at every corner. The assembly's share is still to
        be measured when ``vesal_top`` is drawn.
      - The rows ``function_tt`` and ``function`` and the gain table of the
        datasheet, in the CI run of commit 93aa393. The comparison on ``vesal_top``'s extraction

@@ -225,7 +225,8 @@ line beside a net of the opposite output, 15 fF of positive feedback in all,
 and the gain read 1.04% high at tt_27 and 1.20% high at ff_105. In the
 channel each X track now runs beside the other side's F track (about 8 fF),
 which balances the charge lost through the INP to X and X to F wiring and
-brings the gain within 0.03% of 0.5 at every corner (`doc/failures.rst`).
+brings the gain within 0.05% of 0.5 at every corner (the gain table
+above, from the CI run of commit 93aa393, and `doc/failures.rst`).
 That balance rests on the channel's track lengths and on the sampler's step
 arriving while P1 still holds X, so a change to either needs the gain table
 of the datasheet checked again.
