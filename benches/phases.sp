@@ -129,23 +129,30 @@ let skew_ns = 1e9*max(max(skew1, skewe), skew2)
 echo "skew_ns = $&skew_ns"
 
 * 10 to 90 percent edges, same cycle
-meas tran e1r trig v(p1) val=$&low rise=1 td=1300n targ v(p1) val=$&high rise=1 td=1300n
-meas tran e1f trig v(p1) val=$&high fall=1 td=1300n targ v(p1) val=$&low fall=1 td=1300n
-meas tran e1br trig v(p1b) val=$&low rise=1 td=1300n targ v(p1b) val=$&high rise=1 td=1300n
-meas tran e1bf trig v(p1b) val=$&high fall=1 td=1300n targ v(p1b) val=$&low fall=1 td=1300n
-meas tran eer trig v(p1e) val=$&low rise=1 td=1300n targ v(p1e) val=$&high rise=1 td=1300n
-meas tran eef trig v(p1e) val=$&high fall=1 td=1300n targ v(p1e) val=$&low fall=1 td=1300n
-meas tran eebr trig v(p1eb) val=$&low rise=1 td=1300n targ v(p1eb) val=$&high rise=1 td=1300n
-meas tran eebf trig v(p1eb) val=$&high fall=1 td=1300n targ v(p1eb) val=$&low fall=1 td=1300n
-meas tran e2r trig v(p2) val=$&low rise=1 td=1300n targ v(p2) val=$&high rise=1 td=1300n
-meas tran e2f trig v(p2) val=$&high fall=1 td=1300n targ v(p2) val=$&low fall=1 td=1300n
-meas tran e2br trig v(p2b) val=$&low rise=1 td=1300n targ v(p2b) val=$&high rise=1 td=1300n
-meas tran e2bf trig v(p2b) val=$&high fall=1 td=1300n targ v(p2b) val=$&low fall=1 td=1300n
-let edge1 = max(max(e1r, e1f), max(e1br, e1bf))
-let edgee = max(max(eer, eef), max(eebr, eebf))
-let edge2 = max(max(e2r, e2f), max(e2br, e2bf))
-let edge_ns = 1e9*max(max(edge1, edgee), edge2)
-echo "edge_ns = $&edge_ns"
+* Each edge starts at the last crossing of its start level before it reaches
+* its end level. A neighbouring line's edge couples a dip onto a line that is
+* still high, and that dip must not count as the start of its edge. A failed
+* measure keeps its old value, so each one starts from -1 and a miss prints
+* no figure.
+let edge_ns = 0
+let edges = 0
+foreach line p1 p1b p1e p1eb p2 p2b
+  let rise_end = -1
+  let rise_start = -1
+  let fall_end = -1
+  let fall_start = -1
+  meas tran rise_end when v($line)=$&high rise=1 td=1300n
+  meas tran rise_start when v($line)=$&low rise=last from=1300n to=$&rise_end
+  meas tran fall_end when v($line)=$&low fall=1 td=1300n
+  meas tran fall_start when v($line)=$&high fall=last from=1300n to=$&fall_end
+  if rise_start > 0 and fall_start > 0
+    let edge_ns = max(edge_ns, 1e9*max(rise_end - rise_start, fall_end - fall_start))
+    let edges = edges + 1
+  end
+end
+if edges = 6
+  echo "edge_ns = $&edge_ns"
+end
 
 * supply current over whole clock periods, in power-down and running
 meas tran ipd avg i(vsup) from=200n to=1000n
