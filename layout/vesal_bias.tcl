@@ -616,19 +616,6 @@ foreach net {PGATE NDRAIN NGATE DEGEN MIRROR CASCODE KICK} {
 
 gds write $outdir/vesal_bias.gds
 
-# quick look while drawing; the DRC style must not be set before the write
-if {[info exists env(VESAL_DRC)]} {
-    drc on
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    puts "DRC count: [drc listall count]"
-    foreach {why boxes} [drc listall why] {
-        puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]"
-    }
-}
-
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "vesal_bias: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]

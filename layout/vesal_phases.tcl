@@ -571,19 +571,6 @@ port_label VDD metal3 $vdd_x [expr {$top_y - 1.0}]
 
 gds write $outdir/vesal_phases.gds
 
-# quick look while drawing; the DRC style must not be set before the write
-if {[info exists env(VESAL_DRC)]} {
-    drc on
-    drc style drc(full)
-    select top cell
-    drc check
-    drc catchup
-    puts "DRC count: [drc listall count]"
-    foreach {why boxes} [drc listall why] {
-        puts "DRC: $why ([llength $boxes]) [lrange $boxes 0 2]"
-    }
-}
-
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "vesal_phases: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
