@@ -37,7 +37,9 @@ bench that instantiates one of them simulates its extraction: `top`,
 The benches that open the core's loops (`ota`, `loop`, `noise`,
 `ota_offset`) run the core's schematic blocks with the drawn core's wire
 loads from `benches/wire_loads.spice` attached, which
-`scripts/wire_loads.py` writes from the core's extraction. The `model` bench
+`scripts/wire_loads.py` writes from the core's extraction. Where they take
+their currents from the bias block, it is its extraction, so the table names
+them extracted with the core's blocks in parentheses as schematic. The `model` bench
 fits the behavioural model at each corner and compares its settling time with
 a transistor run of the extracted core. `logic` runs the sequencer's RTL, and
 `flow` routes the sequencer with the kit's standard cells. The three blocks
