@@ -350,15 +350,15 @@ library and its gate-level netlist from source, runs `make test`, draws every
 block with `make gds`, then runs `signoff run` on each configuration in
 `signoff/`, the small ones beside `signoff/vesal.toml` in their own build
 folders, renders the layout pictures and last runs `make datasheet`.
-On 8 cores the whole CI run took 1566 s (26 minutes) in a fresh clone of
-commit bd1da11 on 2026-12-20, with an empty HOME, and all five
-configurations ended in SIGNOFF PASS. An earlier run on commit 93aa393, which
-differs in the phase bench's edge measurement, the layout scripts' last lines,
-the Makefile's datasheet list and the crossed configuration's bias block,
-took 1655 s and gave the same results table to three digits. The simulations of
-`signoff/vesal.toml` take most of that time, with `top` at 14 to 16 minutes
-a corner and the 60 offset samples, while the four small configurations
-finish beside it.
+On 8 cores the whole CI run took 1167 s (about 20 minutes) in a fresh clone
+of commit 466ca54 on 2026-12-20, with an empty HOME, and all five
+configurations ended in SIGNOFF PASS with the results table above. Runs of
+commits bd1da11 (the table's run, which differs from 466ca54 only in
+documents) and 93aa393 took 1566 s and 1655 s on the same machine and gave
+the same table to three digits. The simulations of `signoff/vesal.toml` take
+most of that time, with `top` at 14 to 16 minutes a corner in the 93aa393
+run and the 60 offset samples, while the four small configurations finish
+beside it.
 
 ## Layout of the repository
 
