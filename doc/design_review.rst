@@ -257,7 +257,7 @@ and their fixes stand in the plan until it is.
        ``layout/vesal_bias.tcl`` together, and its build is ``make gds``,
        which redraws every drawn block.
      - The fault ``startup_dead``, caught by the row ``startup`` at every
-       corner in the CI run of commit bd1da11.
+       corner in the CI run of commit 466ca54.
    * - 24
      - CI is bound by core-minutes, and splitting the ``top`` bench would
        take its figures from five locked rows.
@@ -266,7 +266,7 @@ and their fixes stand in the plan until it is.
        beside ``signoff/vesal.toml``, each in its own build folder, and the
        README gives the measured time. The sequencer is routed once in the
        build stage when the assembly needs its GDS.
-     - The time of the CI run of commit bd1da11 in the README. The routed sequencer's build stage
+     - The time of the CI run of commit 466ca54 in the README. The routed sequencer's build stage
        is not written yet.
    * - 25
      - The drawn core's transfer error was about 1.1% of full scale, against
@@ -277,7 +277,7 @@ and their fixes stand in the plan until it is.
        within 0.05% of 0.5 at every corner. The assembly's share is still to
        be measured when ``vesal_top`` is drawn.
      - The rows ``function_tt`` and ``function`` and the gain table of the
-       datasheet, in the CI run of commit bd1da11. The comparison on ``vesal_top``'s extraction
+       datasheet, in the CI run of commit 466ca54. The comparison on ``vesal_top``'s extraction
        is not run yet.
    * - 26
      - The area budget counted a smaller sequencer than the flow's 70 by 70 µm

@@ -414,20 +414,22 @@ def main(argv=None):
         root = args.root
         pending = read_pending(root / "signoff/pending")
         template = (root / args.template).read_text()
-        tables, main_config = [], None
+        tables, main_config, main_sources = [], None, None
         for path in args.configs:
             config = load_config(root, path)
-            main_config = main_config or config
+            source_of = sources(config, root)
+            if main_config is None:
+                main_config, main_sources = config, source_of
             spec_dir = root / args.signoff / config["name"] / "spec"
             values = read_values(spec_dir / "values.csv")
-            tables.append(f"### {config['name']}\n\n" + row_table(config, values, sources(config, root), pending))
+            tables.append(f"### {config['name']}\n\n" + row_table(config, values, source_of, pending))
         main_spec = root / args.signoff / main_config["name"] / "spec"
         corners = [corner["name"] for corner in main_config.get("corner", [])]
         gain = ""
         if any(bench["name"] == "settle" for bench in main_config.get("bench", [])):
             gain = gain_table(main_spec, corners)
             tables.append("### Gain\n\nHeld output over the sample, from the 400 ns final values of a "
-                          f"full-scale transfer of each sign in the settle bench ({sources(main_config, root)['settle']}).\n\n"
+                          f"full-scale transfer of each sign in the settle bench ({main_sources['settle']}).\n\n"
                           + gain)
         data = None if args.no_plots else plot_data(main_spec, main_spec / "model" / "tt_27", corners)
         readme = None

@@ -1,8 +1,8 @@
 * settle: error, memory and settling time of full-scale transfers
 .control
 * inputs: vd, p2, half, sample (the full-scale sample, 0.8 V) and search
-* times that each lie just before a hold starts. ref_pos and ref_neg: the stretched holds after a zero sample, whose
-* value 400 ns in is the reference. pos and neg: the other holds of each sign.
+* times that each lie just before a hold starts. ref_pos and ref_neg: the
+* stretched holds after a zero sample, whose value 400 ns in is the reference. pos and neg: the other holds of each sign.
 * like_pos, opp_pos, like_neg, opp_neg: a sample after a like and after an
 * opposite one.
 

@@ -76,7 +76,8 @@ Margins are the distance to the nearer limit.
 
 The core, the bias block and the phase generator are drawn, each by its own
 Magic script, and pass DRC in Magic and KLayout and netgen LVS. They are not
-yet assembled into one macro.
+yet assembled into one macro. The sizes below are the ones that signoff's LVS
+gave in the CI run of commit 466ca54.
 
 | Block | Width | Height | Area |
 |---|---|---|---|
