@@ -11,7 +11,7 @@ corner_ss_105 := ss_105
 corner_ff_105 := ff_105
 CORNER_NAME := $(corner_$(CORNER)_$(TEMP))
 
-.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet gatelevel model wire-loads pictures
+.PHONY: all cosim sim mc test signoff check-corner clean gds layout logic datasheet flow gatelevel model wire-loads pictures
 
 all: cosim
 
@@ -51,7 +51,7 @@ signoff: cosim gds
 # layout fault can rebuild them.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := $(sort $(basename $(notdir $(wildcard layout/vesal_*.tcl))))
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/vesal.tcl layout/vesal_*.tcl))))
 
 gds: $(addprefix gds-,$(DRAWN))
 
@@ -62,14 +62,22 @@ gds-%: layout/%.tcl layout/geometry.tcl
 	test -f build/gds/$*.gds || { tail -20 build/gds/$*.log; exit 1; }
 	@tail -1 build/gds/$*.log
 
-# draw, check DRC, LVS and extraction of each drawn block, and render it
-layout: gds $(addprefix layout-,$(DRAWN))
+gds-vesal_top: gds-vesal_core gds-vesal_bias gds-vesal_phases
+gds-vesal: gds-vesal_top | build/flow/sources.sha256
 
-layout-%: gds-%
-	signoff run signoff/$*.toml --only drc,lvs,pex
-	$(MAKE) --no-print-directory picture-$*
+# draw, check DRC, LVS and extraction of each drawn block and of the macro
+# with its LEF, and render them
+LAYOUT_CONFIGS := vesal_core vesal_bias vesal_phases vesal_macro
+checks_vesal_macro := drc,lvs,pex,lef
 
-pictures: $(addprefix picture-,$(DRAWN))
+layout: gds $(addprefix layout-,$(LAYOUT_CONFIGS))
+	$(MAKE) --no-print-directory pictures
+
+layout-%: gds
+	signoff run signoff/$*.toml --only $(or $(checks_$*),drc,lvs,pex)
+
+# vesal_top looks the same as the macro, so only the macro is rendered
+pictures: $(addprefix picture-,$(filter-out vesal_top,$(DRAWN)))
 
 picture-%:
 	$(PYTHON_EXE) layout/render.py build/gds/$*.gds doc/$*_layout.png
@@ -85,31 +93,36 @@ logic:
 
 # datasheet from the last `signoff run` of each configuration
 RUN ?= the sign-off run in build/signoff
-SIGNOFF_CONFIGS := signoff/vesal.toml signoff/vesal_core.toml signoff/vesal_bias.toml signoff/vesal_phases.toml signoff/vesal_crossed.toml
+SIGNOFF_CONFIGS := signoff/vesal.toml signoff/vesal_core.toml signoff/vesal_bias.toml signoff/vesal_phases.toml signoff/vesal_crossed.toml signoff/vesal_macro.toml
 
 datasheet:
 	python3 scripts/datasheet.py --run "$(RUN)" --out doc/datasheet.md --readme README.md $(SIGNOFF_CONFIGS)
 
-# gate-level sequencer for the pd bench, from the flow's own synthesis step
+# The sequencer is routed once, here, and the flow bench only reads this run.
+FLOW := build/flow
+FLOW_RESULTS := $(FLOW)/results/sky130hd/vesal_sequencer/base
+FLOW_SOURCES := rtl/vesal_sequencer.sv flow/route.sh flow/pin_metal.py $(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.v)
+
+flow: $(FLOW)/sources.sha256
+
+$(FLOW)/sources.sha256: $(FLOW_SOURCES)
+	flow/route.sh $(FLOW)
+
+# gate-level sequencer for the pd bench and the macro's LVS, from the routed netlist
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 GATELEVEL := build/gatelevel
-GATELEVEL_NETLIST := $(GATELEVEL)/synth/results/sky130hd/vesal_sequencer/base/1_2_yosys.v
+SEQUENCER_PORTS := clk rst_n pd bias_en run ready
 
 gatelevel: $(GATELEVEL)/vesal_sequencer.spice
 
 sim signoff: gatelevel
 
-# The flow gets a clean environment, because MAKEFLAGS would hand it our
-# command-line variables (CORNER among them).
-$(GATELEVEL)/vesal_sequencer.spice: rtl/vesal_sequencer.sv flow/config.mk flow/constraint.sdc flow/clock_gate.tcl flow/clock_gate_map.v scripts/gatelevel_spice.py
-	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" >&2; exit 1; }
+$(GATELEVEL)/vesal_sequencer.spice: $(FLOW)/sources.sha256 scripts/gatelevel_spice.py
 	rm -rf $(GATELEVEL)
-	mkdir -p $(GATELEVEL)/synth
-	cd $(GATELEVEL)/synth && env -u MAKEFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
-	  WORK_HOME=$(CURDIR)/$(GATELEVEL)/synth DESIGN_CONFIG=$(CURDIR)/flow/config.mk synth > ../synth.log 2>&1 \
-	  || { tail -20 ../synth.log; exit 1; }
-	yosys -q -p "read_liberty -lib $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; read_verilog $(GATELEVEL_NETLIST); hierarchy -top vesal_sequencer; write_json $(GATELEVEL)/vesal_sequencer.json"
-	python3 scripts/gatelevel_spice.py $(GATELEVEL)/vesal_sequencer.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice vesal_sequencer $@
+	mkdir -p $(GATELEVEL)
+	yosys -q -p "read_verilog -lib $(KIT_HD)/verilog/sky130_fd_sc_hd__blackbox.v; read_verilog $(FLOW_RESULTS)/6_final_cells.v; hierarchy -top vesal_sequencer -purge_lib; write_json $(GATELEVEL)/vesal_sequencer.json"
+	python3 scripts/gatelevel_spice.py $(GATELEVEL)/vesal_sequencer.json $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+	  vesal_sequencer $@ --ports "$(SEQUENCER_PORTS)"
 
 # behavioural model, fitted at one corner
 model: check-corner gds

@@ -1,6 +1,6 @@
 pd: supply current in power-down entered from a running state
-* The synthesised sequencer, as kit cells, wakes the macro, runs its twelve
-* refresh cycles and raises READY. PD rises 25 ns into a full-scale hold, with
+* The drawn macro with its routed sequencer wakes, runs its twelve refresh
+* cycles and raises READY. PD rises 25 ns into a full-scale hold, with
 * the clock still running. The figure is the supply current averaged over ten
 * clock periods, 2 us later, plus what the clock driver spends charging the
 * CLK pin, which feeds the phase generator and the sequencer's clock gate.
@@ -8,12 +8,8 @@ pd: supply current in power-down entered from a running state
 .param vcmb={0.265*vdd}
 .csparam supply={vdd}
 
-* The logic has its own supply source, at the same voltage, so that its share
-* can be read alone.
 VDD VDDS 0 {vdd}
 RVDD VDDS VDD 0.2
-VDDL VDDLS 0 {vdd}
-RVDDL VDDLS VDDL 0.2
 
 * clock, reset and power-down request, through real source impedances
 VCLK CLKS 0 PULSE(0 {vdd} 0 0.5n 0.5n 49.5n 100n)
@@ -23,14 +19,11 @@ RRSTN RSTNS RST_N 100
 VPD PDS 0 PWL(0 {vdd} 210n {vdd} 211n 0 1875n 0 1876n {vdd})
 RPD PDS PD 100
 
-* sequencer, gate level
-.include build/gatelevel/vesal_sequencer.spice
-XSEQ VDDL 0 CLK RST_N PD BIAS_EN RUN READY vesal_sequencer
-CREADY READY 0 20f
-
 .include spice/vesal_core.spice
 .include spice/vesal_top.spice
-XDUT VDD 0 CLK BIAS_EN RUN INP INN OUTP OUTN vesal_top
+.include spice/vesal.spice
+XDUT VDD 0 CLK PD RST_N INP INN OUTP OUTN READY vesal
+CREADY READY 0 20f
 
 * ADC load
 CADCP OUTP 0 0.5p
@@ -52,31 +45,27 @@ XSN INN TOPN BOTN RST RES 0 bench_sampler
 * figure came out within 0.1% of this.
 .tran 0.2n 4900n 0 1n
 .options method=gear
-.save i(vdd) i(vddl) i(vclk) v(bias_en) v(run) v(ready)
+.save i(vdd) i(vclk) v(xdut.run) v(ready)
 
 .control
 run
 let isupply = -i(vdd)
-let ilogic = -i(vddl)
 let iclk = -i(vclk)
 let iclk_charge = iclk*(iclk gt 0)
 let half = supply/2
 meas tran ready_at when v(ready)=$&half rise=1
-meas tran off_at when v(run)=$&half fall=1
+meas tran off_at when v(xdut.run)=$&half fall=1
 meas tran irun avg isupply from=1400n to=1600n
 meas tran ioff avg isupply from=3900n to=4900n
-meas tran iofflogic avg ilogic from=3900n to=4900n
 meas tran ioffclk avg iclk_charge from=3900n to=4900n
 let run_ua = 1e6*irun
-let logic_ua = 1e6*iofflogic
 let clk_ua = 1e6*ioffclk
-let current_ua = 1e6*(ioff + iofflogic + ioffclk)
+let current_ua = 1e6*(ioff + ioffclk)
 let ready_us = 1e6*ready_at
 let off_us = 1e6*off_at
 echo "ready_us = $&ready_us"
 echo "off_us = $&off_us"
 echo "run_ua = $&run_ua"
-echo "logic_ua = $&logic_ua"
 echo "clk_ua = $&clk_ua"
 echo "current_ua = $&current_ua"
 .endc

@@ -3,13 +3,17 @@
 
 import argparse
 import csv
+import json
+import re
 import statistics
+import string
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import MeasurementError, read_figures, read_table  # noqa: E402
+from lef_pins import LefError, NoMacro, pin_table, read_lef  # noqa: E402
 
 
 class DatasheetError(Exception):
@@ -114,8 +118,10 @@ def bench_source(deck, root, config):
     if not deck_path.is_file():
         raise DatasheetError(f"no deck {deck_path}")
     read_netlist(deck_path, root, seen, definitions, top)
+    own = {cell["name"]: cell.get("schematic") for cell in config.get("cell", [])}
     for cell in schematic_cells:
-        file = root / pattern.replace("{cell}", cell) if pattern else None
+        name = own.get(cell) or (pattern.replace("{cell}", cell) if pattern else None)
+        file = root / name if name else None
         if file and file.is_file():
             read_netlist(file, root, seen, definitions, [])
 
@@ -190,6 +196,22 @@ def worst(entries, low, high):
     return min(entries, key=lambda entry: margin(entry[1], low, high))
 
 
+def at_corner(entries, corner):
+    """Entries measured at one corner, mismatch statistics at that corner included."""
+    return [entry for entry in entries if entry[0] == corner or entry[0].startswith(corner + ",")]
+
+
+def typical_text(entries, low, high, unit, corner="tt_27"):
+    """The row's figure at the typical corner, its worst there if it has several."""
+    found = at_corner(entries, corner)
+    if not found:
+        return ""
+    if low is None and high is None and len(found) > 1:
+        values = [value for _, value in found]
+        return f"{number(min(values))} to {number(max(values))} {unit}"
+    return f"{number(worst(found, low, high)[1])} {unit}"
+
+
 def number(value):
     if value is None:
         return ""
@@ -220,14 +242,15 @@ def read_pending(path):
 
 def row_table(config, values, source_of, pending):
     """One line a row: limit, worst value and where, margin, source, status."""
-    lines = ["| Row | Limit | Worst | Where | Margin | Source | Status |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | Typical (tt_27) | Worst | Where | Margin | Source | Status |",
+             "|---|---|---|---|---|---|---|---|"]
     for spec in config.get("spec", []):
         name = spec["name"]
         bench = spec["figure"].split(".")[0]
         low, high = spec.get("min"), spec.get("max")
         unit = spec.get("unit", "")
         entry = worst(values.get(name, []), low, high)
+        typical = typical_text(values.get(name, []), low, high, unit)
         stretch = spec.get("stretch", False)
         open_key = next((key for key in pending if key.endswith(f":spec:{name}")), None)
         if entry is None:
@@ -246,7 +269,7 @@ def row_table(config, values, source_of, pending):
                 status = ("met" if room_value >= 0 else "missed") + (" (stretch)" if stretch else "")
         label = spec.get("about", name)
         limit = limit_text(low, high) + (f" {unit}" if low is not None or high is not None else "")
-        lines.append(f"| {label} ({name}) | {limit} | {value} | {where} "
+        lines.append(f"| {label} ({name}) | {limit} | {typical} | {value} | {where} "
                      f"| {room} | {source_of.get(bench, 'no bench')} | {status} |")
     return "\n".join(lines)
 
@@ -267,6 +290,143 @@ def gain_table(spec_dir, corners):
         gain = read_figures(spec_dir / "settle" / corner / "run.log", ["gain"])["gain"]
         lines.append(f"| {corner} | {gain:.5f} | {100 * (gain / 0.5 - 1):+.2f}% |")
     return "\n".join(lines)
+
+
+# integration
+
+INTEGRATION_FIELDS = {"macro_size", "macro_pins", "macro_corners"}
+
+
+def macro_of(configs):
+    """The one configuration that measures the pins of a drawn cell with a LEF, and that cell."""
+    found = [(config, cell) for config in configs for cell in config.get("cell", [])
+             if cell.get("lef") and cell.get("layout")
+             and any(bench["name"] == "pins" for bench in config.get("bench", []))]
+    if not found:
+        raise DatasheetError("no configuration measures the pins of a drawn cell with a LEF, "
+                             "so the integration section has no macro")
+    if len(found) > 1:
+        names = ", ".join(f"{cell['name']} of {config['name']}" for config, cell in found)
+        raise DatasheetError(f"more than one drawn cell with a LEF and a pins bench: {names}")
+    return found[0]
+
+
+def subckt_ports(path, name):
+    if not path.is_file():
+        raise DatasheetError(f"no schematic {path}")
+    for line in spice_lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise DatasheetError(f"{path} has no subcircuit {name}")
+
+
+def macro_lef(root, cell):
+    paths = [cell["lef"]] if isinstance(cell["lef"], str) else cell["lef"]
+    misses = []
+    for path in paths:
+        try:
+            return read_lef(root / path, cell["name"])
+        except NoMacro as error:
+            misses.append(str(error))
+    raise DatasheetError(" and ".join(misses) or f"{cell['name']} lists no LEF")
+
+
+def report_figures(run_dir):
+    path = run_dir / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"no report {path}")
+    try:
+        figures = json.loads(path.read_text()).get("figures")
+    except (json.JSONDecodeError, AttributeError):
+        raise DatasheetError(f"{path} is not a signoff report") from None
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path} has no figures")
+    return figures
+
+
+def size_table(macro, area):
+    lines = ["| Figure | Value | From |", "|---|---|---|",
+             f"| Width | {macro.width:.2f} µm | LEF SIZE |",
+             f"| Height | {macro.height:.2f} µm | LEF SIZE |",
+             f"| Area | {macro.width * macro.height:,.0f} µm² | LEF SIZE |"]
+    if area is not None:
+        lines.append(f"| Area | {area:,.0f} µm² | signoff's LVS, {macro.name}.area_um2 |")
+    return "\n".join(lines)
+
+
+def corner_figures(spec_dir, bench, names, corners):
+    return {corner: read_figures(spec_dir / bench / corner / "run.log", names) for corner in corners}
+
+
+def integration(root, signoff_dir, configs, main_config, main_sources):
+    """The macro's size, pins, pin capacitance and supply current, from its LEF and runs."""
+    config, cell = macro_of(configs)
+    macro = macro_lef(root, cell)
+    ports = subckt_ports(root / cell.get("schematic", ""), cell["name"]) if cell.get("schematic") else []
+    pins, inner = pin_table(macro, ports)
+    if inner:
+        more = "1 more pin rectangle" if inner == 1 else f"{inner} more pin rectangles"
+        pins += (f"\n\nOnly the rectangles that reach the boundary are listed. The LEF holds {more} "
+                 "inside the macro, because Magic writes the whole of each pin's net under its PIN.")
+
+    run_dir = root / signoff_dir / config["name"]
+    area = report_figures(run_dir).get(f"{cell['name']}.area_um2")
+    if area is not None and not isinstance(area, (int, float)):
+        raise DatasheetError(f"{run_dir / 'report.json'}: {cell['name']}.area_um2 is not a number: {area!r}")
+    macro_sources = sources(config, root)
+    if "pd" not in macro_sources:
+        raise DatasheetError(f"{config['name']} has no pd bench")
+    if "top" not in main_sources:
+        raise DatasheetError(f"{main_config['name']} has no top bench")
+
+    corners = config.get("corner", [])
+    names = [corner["name"] for corner in corners]
+    pin_loads = corner_figures(run_dir / "spec", "pins", ["inp_ff", "inn_ff"], names)
+    off = corner_figures(run_dir / "spec", "pd", ["current_ua"], names)
+    main_dir = root / signoff_dir / main_config["name"] / "spec"
+    running = corner_figures(main_dir, "top", ["power_mw"], names)
+
+    lines = ["| Corner | VDD | INP | INN | Supply current, running | Supply current, power-down |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners:
+        name, vdd = corner["name"], corner["vdd"]
+        lines.append(f"| {name} | {vdd} V | {number(pin_loads[name]['inp_ff'])} fF "
+                     f"| {number(pin_loads[name]['inn_ff'])} fF "
+                     f"| {number(running[name]['power_mw'] / vdd)} mA | {number(off[name]['current_ua'])} µA |")
+    lines.append("")
+    lines.append(f"INP and INN come from the pins bench of {config['name']} ({macro_sources['pins']}), "
+                 f"and the power-down current is current_ua of its pd bench ({macro_sources['pd']}). "
+                 f"The running current is power_mw of the top bench of {main_config['name']} "
+                 f"({main_sources['top']}) divided by VDD.")
+    return {"macro_size": size_table(macro, area), "macro_pins": pins,
+            "macro_corners": "\n".join(lines)}
+
+
+def block_table(root, signoff_dir, configs):
+    """The area of every drawn cell that a configuration's LVS measured."""
+    lines = ["| Cell | Area | Configuration |", "|---|---|---|"]
+    seen = set()
+    for config in configs:
+        figures = report_figures(root / signoff_dir / config["name"])
+        for key in sorted(figures):
+            cell, _, figure = key.rpartition(".")
+            if figure != "area_um2" or cell in seen:
+                continue
+            value = figures[key]
+            if not isinstance(value, (int, float)):
+                raise DatasheetError(f"{config['name']}: {key} is not a number: {value!r}")
+            seen.add(cell)
+            lines.append(f"| {cell} | {value:,.0f} µm² | {config['name']} |")
+    if not seen:
+        raise DatasheetError("no configuration's report gives an area")
+    return "\n".join(lines)
+
+
+def pictures_missing(template, folder):
+    """Pictures that the template shows and that are not beside the output."""
+    links = re.findall(r"!\[[^\]]*\]\(([^)\s]+)\)", template)
+    return [link for link in links if "://" not in link and not (folder / link).is_file()]
 
 
 # plots
@@ -414,9 +574,15 @@ def main(argv=None):
         root = args.root
         pending = read_pending(root / "signoff/pending")
         template = (root / args.template).read_text()
-        tables, main_config, main_sources = [], None, None
+        fields = {field for _, field, _, _ in string.Formatter().parse(template) if field}
+        missing = pictures_missing(template, args.out.parent)
+        if missing:
+            raise DatasheetError(f"no picture {', '.join(missing)} beside {args.out} "
+                                 "(make pictures renders the layouts)")
+        tables, configs, main_config, main_sources = [], [], None, None
         for path in args.configs:
             config = load_config(root, path)
+            configs.append(config)
             source_of = sources(config, root)
             if main_config is None:
                 main_config, main_sources = config, source_of
@@ -431,11 +597,19 @@ def main(argv=None):
             tables.append("### Gain\n\nHeld output over the sample, from the 400 ns final values of a "
                           f"full-scale transfer of each sign in the settle bench ({main_sources['settle']}).\n\n"
                           + gain)
+        macro = {}
+        if fields & INTEGRATION_FIELDS:
+            macro = integration(root, args.signoff, configs, main_config, main_sources)
+        if "blocks" in fields:
+            macro["blocks"] = block_table(root, args.signoff, configs)
+        unknown = fields - {"generated", "corners", "rows", "gain", "plots", "pending"} - set(macro)
+        if unknown:
+            raise DatasheetError(f"the template asks for {', '.join(sorted(unknown))}, which nothing fills")
         data = None if args.no_plots else plot_data(main_spec, main_spec / "model" / "tt_27", corners)
         readme = None
         if args.readme:
             readme = marked_table(args.readme.read_text(), args.run, tables)
-    except (DatasheetError, MeasurementError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
+    except (DatasheetError, LefError, MeasurementError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 
@@ -450,6 +624,7 @@ def main(argv=None):
         gain=gain,
         plots="\n\n".join(pictures) or "No plots were drawn in this build.",
         pending="\n".join(f"| {key} | {reason} |" for key, reason in pending.items()),
+        **macro,
     )
     args.out.write_text(text)
     if readme is not None:

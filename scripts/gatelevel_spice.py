@@ -1,5 +1,6 @@
 """Write a Yosys JSON netlist of sky130_fd_sc_hd cells as a SPICE subcircuit."""
 
+import argparse
 import json
 import re
 import sys
@@ -13,21 +14,38 @@ class NetlistError(Exception):
     pass
 
 
-def kit_ports(text):
-    """Port order of every .subckt in a SPICE library, continuation lines included."""
-    ports = {}
+def kit_cells(text):
+    """Port order and element count of every .subckt in a SPICE library."""
+    cells = {}
+    current = None
     lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if not words or words[0].lower() != ".subckt":
-            continue
+    index = 0
+    while index < len(lines):
+        line = lines[index]
         while index + 1 < len(lines) and lines[index + 1].startswith("+"):
             index += 1
-            words += lines[index][1:].split()
-        if len(words) < 2:
-            raise NetlistError(f"a .subckt line without a name: {line.strip()!r}")
-        ports[words[1]] = words[2:]
-    return ports
+            line += " " + lines[index][1:]
+        index += 1
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise NetlistError(f".subckt {current} has no .ends before {line.strip()!r}")
+            if len(words) < 2:
+                raise NetlistError(f"a .subckt line without a name: {line.strip()!r}")
+            current = words[1]
+            cells[current] = {"ports": words[2:], "elements": 0}
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f".ends outside a subcircuit: {line.strip()!r}")
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            cells[current]["elements"] += 1
+    if current is not None:
+        raise NetlistError(f".subckt {current} has no .ends")
+    return cells
 
 
 def spice_name(name):
@@ -70,7 +88,7 @@ def net_names(module):
     return names
 
 
-def convert(netlist, kit, top):
+def convert(netlist, kit, top, order=None):
     modules = netlist.get("modules", {})
     if top not in modules:
         raise NetlistError(f"the netlist has no module {top}")
@@ -84,24 +102,40 @@ def convert(netlist, kit, top):
             return CONSTANT[bit]
         return names[bit]
 
+    declared = list(module["ports"])
+    if order is None:
+        order = declared
+    elif sorted(order) != sorted(declared):
+        raise NetlistError(f"port order {' '.join(order)} does not name exactly the ports "
+                           f"of {top}: {' '.join(declared)}")
     ports = []
-    for port, info in module["ports"].items():
-        ports += [net(bit) for bit in info["bits"]]
+    for port in order:
+        ports += [net(bit) for bit in module["ports"][port]["bits"]]
 
     lines = [f".subckt {top} VDD VSS {' '.join(ports)}"]
-    for number, (instance, cell) in enumerate(module.get("cells", {}).items(), 1):
+    number = 0
+    for instance, cell in module.get("cells", {}).items():
         kind = cell["type"]
         if kind not in kit:
             raise NetlistError(f"{instance}: cell {kind} is not in the kit's SPICE")
+        pins = kit[kind]["ports"]
         connections = cell.get("connections", {})
+        unknown = set(connections) - set(pins)
+        if unknown:
+            raise NetlistError(f"{instance}: {kind} has no pin {', '.join(sorted(unknown))}")
+
+        # Tap and fill cells hold no device and are left out, while decap cells stay.
+        if kit[kind]["elements"] == 0:
+            if connections:
+                raise NetlistError(f"{instance}: {kind} holds no device but has connections")
+            continue
+        number += 1
+
         directions = dict(cell.get("port_directions", {}))
         for pin, info in modules.get(kind, {}).get("ports", {}).items():
             directions.setdefault(pin, info.get("direction"))
-        unknown = set(connections) - set(kit[kind])
-        if unknown:
-            raise NetlistError(f"{instance}: {kind} has no pin {', '.join(sorted(unknown))}")
         nodes = []
-        for pin in kit[kind]:
+        for pin in pins:
             if pin in SUPPLY:
                 nodes.append(SUPPLY[pin])
             elif pin in connections:
@@ -119,22 +153,27 @@ def convert(netlist, kit, top):
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: gatelevel_spice.py NETLIST.json KIT.spice TOP OUTPUT.spice", file=sys.stderr)
-        return 2
-    netlist_path, kit_path, top, output = (Path(argv[1]), Path(argv[2]), argv[3], Path(argv[4]))
+    parser = argparse.ArgumentParser(prog="gatelevel_spice.py")
+    parser.add_argument("netlist", type=Path, help="Yosys JSON netlist")
+    parser.add_argument("kit", type=Path, help="the kit's SPICE of sky130_fd_sc_hd")
+    parser.add_argument("top")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--ports", help="the subcircuit's port order after VDD VSS, "
+                        "space separated (default: the netlist's)")
+    args = parser.parse_args(argv[1:])
+    order = args.ports.split() if args.ports is not None else None
     try:
-        netlist = json.loads(netlist_path.read_text())
-        kit = kit_ports(kit_path.read_text())
-        body = convert(netlist, kit, top)
-    except (OSError, json.JSONDecodeError, KeyError, NetlistError) as error:
+        netlist = json.loads(args.netlist.read_text())
+        kit = kit_cells(args.kit.read_text())
+        body = convert(netlist, kit, args.top, order)
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError, NetlistError) as error:
         print(f"gatelevel_spice: {error}", file=sys.stderr)
         return 1
-    header = (f"* {top}: gate-level netlist of sky130_fd_sc_hd cells\n"
-              f"* Generated by scripts/gatelevel_spice.py from {netlist_path.name}; do not edit.\n")
-    partial = output.with_name(output.name + ".partial")
+    header = (f"* {args.top}: gate-level netlist of sky130_fd_sc_hd cells\n"
+              f"* Generated by scripts/gatelevel_spice.py from {args.netlist.name}; do not edit.\n")
+    partial = args.output.with_name(args.output.name + ".partial")
     partial.write_text(header + body)
-    partial.replace(output)
+    partial.replace(args.output)
     return 0
 
 

@@ -10,6 +10,10 @@ schematic = "spice/core.spice"
 layout = "build/gds/core.gds"
 
 [[bench]]
+name = "top"
+deck = "benches/top.sp"
+
+[[bench]]
 name = "settle"
 deck = "benches/settle.sp"
 

@@ -1,0 +1,8 @@
+* The kit's SPICE cut short inside a subcircuit
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR
++ Q
+X0 VGND CLK clkneg VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -24,7 +24,7 @@ Input-referred figures below are output figures divided by 0.5.
 | CLK | input | 10 MHz, 50% duty |
 | PD | input | power-down request, asynchronous, high is off |
 | RST_N | input | sequencer reset, asynchronous, low is reset |
-| INP, INN | analog input | sampler charge, common mode VCM ± 0.1 V, where VCM is 0.265 VDD |
+| INP, INN | analog input | sampler charge, common mode VCM ± 0.1 V, where VCM is 0.265 VDD. Their capacitance is given under Integration. |
 | OUTP, OUTN | analog output | held sample |
 | READY | output | high once the latch holds settled samples |
 
@@ -59,12 +59,19 @@ mismatch rows run 30 fixed-seed samples at tt_27 and ss_m40.
 ## Characteristics
 
 Each figure names its source. "extracted" means that the bench simulated the
-Magic extraction of the drawn blocks it holds (`vesal_core`, `vesal_bias` and
-`vesal_phases`), with any block in parentheses still simulated from its
-schematic. "schematic" means the hand-written
-netlists with the drawn core's wire loads. "model" means the Python model,
-fitted at the same corner from block simulations that its own bench runs.
-Margins are the distance to the nearer limit.
+Magic extraction of the drawn cells it holds (`vesal_core`, `vesal_bias`,
+`vesal_phases`, and `vesal_top` or the whole macro `vesal` where they are
+drawn), with any block in parentheses still simulated from its schematic.
+Every bench of `vesal_macro` runs the whole drawn macro. "schematic" means
+the hand-written netlists with the drawn core's wire loads. "model" means the
+Python model, fitted at the same corner from block simulations that its own
+bench runs. Margins are the distance to the nearer limit.
+
+The typical column gives each row's figure at tt_27 and stays blank for a row
+that does not run there. A mismatch row gives its statistic over the samples
+at tt_27 (the 3-sigma bound nearer the limit for the offset rows), which is
+what the worst column judges at that corner. No figure of the nominal device
+stands in for it.
 
 {rows}
 
@@ -72,18 +79,55 @@ Margins are the distance to the nearer limit.
 
 {plots}
 
-## Layout
+## Integration
 
-The core, the bias block and the phase generator are drawn, each by its own
-Magic script, and pass DRC in Magic and KLayout and netgen LVS. They are not
-yet assembled into one macro. The sizes below are the ones that signoff's LVS
-gave in the CI run of commit 466ca54.
+VESAL is delivered as one cell, `vesal`, with its GDS, a LEF that Magic
+writes from it and an extracted netlist. The cell holds `vesal_top` (the
+core, the bias block and the phase generator with the wires between them)
+and the sequencer routed by the kit's stock OpenROAD flow. Its size and pins
+are read from the LEF.
 
-| Block | Width | Height | Area |
-|---|---|---|---|
-| vesal_core | 190.5 µm | 306.2 µm | 58,310 µm² |
-| vesal_bias | 149.6 µm | 91.3 µm | 13,664 µm² |
-| vesal_phases | 57.7 µm | 159.6 µm | 9,211 µm² |
+{macro_size}
+
+### Pins
+
+Each row is one rectangle of a pin that reaches the boundary of the macro's
+box in the LEF. Positions are in µm from the lower-left corner of that box.
+
+{macro_pins}
+
+### Input capacitance and supply current
+
+The pins bench measures each input with the input switches open. PD is high
+from the start, so the sequencer holds RUN low, and CLK is held low because a
+running clock would couple its edges into the small charge being measured.
+Each pin sits at VCM through 1 kΩ and takes a 10 mV ramp over 20 ns while the
+other pin is held. Its capacitance is the charge that flows in over the step,
+less the leakage that flowed before it, divided by the step. The bench
+sampler delivers its charge exactly whatever the pin holds, so no other bench
+sees this capacitance.
+
+The running current is the average supply current while latching at 10 MHz
+in the top bench, where the sequencer runs in d_cosim and draws nothing and
+the current that charges the CLK pin is not counted. The power-down current
+is that of the pd bench, entered from a running state with the clock
+running, and it includes the current that charges the CLK pin.
+
+{macro_corners}
+
+![vesal layout](vesal_layout.png)
+
+*vesal, the whole macro.*
+
+### Drawn blocks
+
+Each block is drawn by its own short Magic Tcl script, which places the kit's
+device generators and wires them itself, and passes signoff's DRC in Magic and
+KLayout and its netgen LVS. The areas below are the ones that signoff's LVS
+measured in the same run, each from the first configuration that draws the
+cell.
+
+{blocks}
 
 ![vesal_core layout](vesal_core_layout.png)
 
