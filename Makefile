@@ -73,7 +73,7 @@ checks_vesal_macro := drc,lvs,pex,lef
 layout: gds $(addprefix layout-,$(LAYOUT_CONFIGS))
 	$(MAKE) --no-print-directory pictures
 
-layout-%: gds
+layout-%: gds gatelevel
 	signoff run signoff/$*.toml --only $(or $(checks_$*),drc,lvs,pex)
 
 # vesal_top looks the same as the macro, so only the macro is rendered

@@ -235,8 +235,7 @@ Third reading: the whole macro drawn
 A third reading, held once the specification was built and before the rest
 of the macro was drawn, worked through the plan's section on drawing the bias
 block, the phase generator and the assembly. Its rows follow. Rows 24 to 27
-concern the assembly of ``vesal_top`` and ``vesal``, which is not drawn yet,
-and their fixes stand in the plan until it is.
+concern the assembly of ``vesal_top`` and ``vesal``.
 
 .. list-table::
    :header-rows: 1
@@ -264,33 +263,35 @@ and their fixes stand in the plan until it is.
      - serious
      - ``top`` stays one bench. ``.ci/run`` starts the small configurations
        beside ``signoff/vesal.toml``, each in its own build folder, and the
-       README gives the measured time. The sequencer is routed once in the
-       build stage when the assembly needs its GDS.
-     - The time of the CI run of commit 466ca54 in the README. The routed sequencer's build stage
-       is not written yet.
+       README gives the measured time. ``make flow`` routes the sequencer
+       once in the build stage, and the ``flow`` bench only reads that run.
+     - The time of the CI run of commit «RUN» in the README.
    * - 25
      - The drawn core's transfer error was about 1.1% of full scale, against
        a static budget of 0.25%, and the assembly could add more.
      - moderate
      - The cause was found in the core's layout and removed
-       (``doc/failures.rst``, "Gain of the drawn core 1% high"). The gain is
-       within 0.05% of 0.5 at every corner. The assembly's share is still to
-       be measured when ``vesal_top`` is drawn.
-     - The rows ``function_tt`` and ``function`` and the gain table of the
-       datasheet, in the CI run of commit 466ca54. The comparison on ``vesal_top``'s extraction
-       is not run yet.
+       (``doc/failures.rst``, "Gain of the drawn core 1% high"). No wire,
+       strap or ring of ``vesal_top`` or ``vesal`` runs over the core, and
+       the assembly adds no coupling to the G nets.
+     - The rows ``function_tt`` and ``function`` on the extraction of
+       ``vesal_top`` in the CI run of commit «RUN»: «TRANSFER», against
+       0.372 mV and 0.511 mV on the separately extracted blocks in the CI run
+       of commit 466ca54.
    * - 26
      - The area budget counted a smaller sequencer than the flow's 70 by 70 µm
        die.
      - moderate
-     - The macro is budgeted at 100,000 µm². The drawn blocks take 58,310 µm²
-       (core) and 13,664 µm² (bias) and 9,211 µm² (phases), from
-       signoff's LVS.
-     - Not covered yet: the macro is not drawn.
+     - The sequencer's die went to 25.3 by 43.5 µm and sits in a hole beside
+       the phase generator, and the macro was planned from the drawn blocks'
+       sizes before it was drawn.
+     - ``vesal.area_um2`` from signoff's LVS in the CI run of commit «RUN»:
+       «AREA» µm² against 100,000 µm².
    * - 27
      - The promise of 5 fF on INP and INN cannot hold, and no bench sees the
        pin's capacitance.
      - moderate
-     - The pin capacitance is to be measured on the extracted macro with the
-       input switch open, and published.
-     - Not covered yet: the macro is not drawn.
+     - The ``pins`` bench measures each input's capacitance on the extracted
+       macro with the input switches open, and the datasheet publishes it.
+     - The rows ``pin_cap_inp`` and ``pin_cap_inn`` of
+       ``signoff/vesal_macro.toml`` in the CI run of commit «RUN»: «PINCAP».

@@ -454,3 +454,45 @@ Phase loads of 250 fF
    wiring on the phase nets as ``vesal_phase_loads``, and the bench uses it.
    On the old generator the real loads moved ``nonoverlap`` at ff_105 from
    0.568 to 0.551 ns and ``p1e_lead`` from 0.541 to 0.584 ns.
+
+Port buffer short of a contact rule
+   signoff's Magic rules found licon.8a ten times in the first routed
+   sequencer, twice at the input poly contact of each of the five
+   clkdlybuf4s15_1 cells that the flow had put on the ports. Magic's check of
+   that kit cell alone shows nothing, so the fault only appears in the
+   flattened block. Both clkdlybuf4s15 sizes are now on the flow's
+   DONT_USE_CELLS list, the flow picks clkdlybuf4s25_1 instead, and the block
+   is clean.
+
+Sequencer pins off their metal
+   LVS of the flow's own GDS found 280 nets against the schematic's 278,
+   with ``rst_n`` and ``bias_en`` cut from their gates. The flow writes each
+   pin only on the pin datatype of met2, which the flattened copy that LVS
+   reads drops, so a pin label at the pin's centre sat on no metal wherever
+   the routed wire missed that centre. ``flow/pin_metal.py`` copies every pin
+   shape onto drawn metal and refuses a label left off metal, and the macro
+   places its output, ``build/flow/vesal_sequencer.gds``.
+
+Output tracks side by side in the assembly
+   The first draw of ``vesal_top`` ran OUTP and OUTN next to each other in the
+   channel under the core and down the right column, which added 22 fF
+   between them, and OUTN took 2.3 fF from the core's P1 track. A VSS line
+   now runs between the outputs in the column, OUTN shares IBOTA's height in
+   the channel (their spans do not overlap), and BIAS_EN runs on top, between
+   the outputs and the core's phase tracks. The assembly adds 3.5 fF between
+   the outputs and nothing on P1.
+
+VCM beside IBCMFB in the slot
+   At 0.4 µm spacing the VCM line in the slot between the phase generator and
+   the bias block put 7.3 fF onto IBCMFB. The gap is now 1.1 µm, for 4.0 fF.
+
+Power-down current of 6.6 µA at ss_105
+   The first CI run with the routed sequencer as transistors read 7.57 µA of
+   power-down current at ss_105 and 1.14 µA at ss_m40, against 1.38 µA at
+   ff_105, and the operating point with PD high already drew 6.6 µA at
+   ss_105 from the sequencer alone. The flow had repaired hold with 13
+   dlygate4sd3_1 cells, whose 0.42 by 0.5 µm pfet_01v8_hvt falls in a bin of
+   the kit's ss model that fails ngspice's BSIM4 parameter check (negative
+   Dsub and Pclm). A plain ngspice run of one such cell at ss stops there;
+   the bench ran on with the bad parameters. dlygate4sd3_1 is now on the
+   flow's DONT_USE_CELLS list, and the hold repair takes clkdlybuf4s50_1.

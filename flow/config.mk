@@ -20,6 +20,12 @@ export HOLD_SLACK_MARGIN = 0.2
 # not pick it as a port or hold buffer.
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
 
+# The kit's ss model of pfet_01v8_hvt at W = 0.42 and L = 0.5 fails ngspice's
+# BSIM4 parameter check (negative Dsub and Pclm), and only dlygate4sd3_1 uses
+# that size. Run anyway, the macro drew 6.6 uA in power-down at ss_105, so the
+# hold repair must take another delay cell.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
+
 # floorplan
 export DIE_AREA = 0 0 25.3 43.52
 export CORE_AREA = 1.38 2.72 23.92 40.8

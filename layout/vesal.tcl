@@ -99,7 +99,9 @@ proc pin {name layer x1 y1 x2 y2 index class use} {
 
 set input_y 387.555
 pin VDD metal4 120.0 0 130.0 1.5 1 inout power
+pin VDD metal4 120.0 [expr {$height - 1.5}] 130.0 $height 1 inout power
 pin VSS metal3 146.0 0 150.0 1.0 2 inout ground
+pin VSS metal3 146.0 [expr {$height - 1.0}] 150.0 $height 2 inout ground
 pin CLK metal2 [expr {$pin_x(clk) - 0.14}] 0 [expr {$pin_x(clk) + 0.14}] 0.6 3 input signal
 pin PD metal2 [expr {$pin_x(pd) - 0.14}] 0 [expr {$pin_x(pd) + 0.14}] 0.6 4 input signal
 pin RST_N metal2 [expr {$pin_x(rst_n) - 0.14}] 0 [expr {$pin_x(rst_n) + 0.14}] 0.6 5 input signal
@@ -114,7 +116,7 @@ port_label RUN metal2 [expr {$pin_x(run) + 2.0}] $run_y
 port_label BIAS_EN metal3 $column_x 100.0
 
 gds write $outdir/vesal.gds
-lef write $lefdir/vesal.lef -hide
+lef write $lefdir/vesal.lef -hide -pinonly
 
 select top cell
 lassign [box values] x1 y1 x2 y2

@@ -9,16 +9,18 @@ capacitors in the phase before. Between bursts it powers down, and a small
 sequencer wakes it on a fixed schedule.
 
 ```
-                  +-----------------------------------------------------------+
- CLK, PD, RST_N ->| vesal_sequencer --BIAS_EN--> vesal_bias                     |
-                  |    |      |                  (beta multiplier, start-up,    |
- READY <----------|----+     RUN                 PD switches, VCM/VGCM ladder)  |
-                  |           v                       | bias currents, VCM, VGCM|
-                  |    vesal_phases                   v                         |
- CLK ------------>|    (non-overlap, ==P1,P1E,P2==> vesal_core                  |
-                  |     drivers)                      vesal_switches, vesal_ota,|
- INP, INN ------->|-------------------------------->  vesal_cmfb                |--> OUTP, OUTN
-                  +-----------------------------------------------------------+
+                  vesal, the drawn macro
+                  +----------------------------------------------------------------+
+ CLK, PD, RST_N ->| vesal_sequencer    vesal_top                                   |
+ READY <----------| (routed)           +-----------------------------------------+ |
+                  |  |  BIAS_EN        | vesal_bias --IBOTA, IBCMFB, VCM, VGCM-+ | |
+                  |  +---------------->| (beta multiplier, ladder)             | | |
+                  |  |  RUN            |                                       v | |
+                  |  +---------------->| vesal_phases ==P1,P1E,P2==> vesal_core  | |
+ CLK ------------>|------------------->| (non-overlap, drivers)      (switches,  | |
+ INP, INN ------->|------------------->|---------------------------> OTA, CMFB) |-|--> OUTP, OUTN
+                  |                    +-----------------------------------------+ |
+                  +----------------------------------------------------------------+
 ```
 
 The 10 MHz clock gives two non-overlapping phases. In P1 (CLK high) the OTA
@@ -30,101 +32,113 @@ output is OUTP - OUTN = 0.5 (INP - INN) in terms of the sampler's voltage, and
 
 ## Results
 
-The core (`vesal_core`), the bias block (`vesal_bias`) and the phase
-generator (`vesal_phases`) are drawn, each by its own Magic script, and every
-bench that instantiates one of them simulates its extraction: `top`,
-`settle`, `offset`, `pd`, `bias`, `phases` and the three blocks' own benches.
-The benches that open the core's loops (`ota`, `loop`, `noise`,
-`ota_offset`) run the core's schematic blocks with the drawn core's wire
-loads from `benches/wire_loads.spice` attached, which
-`scripts/wire_loads.py` writes from the core's extraction. Where they take
-their currents from the bias block, it is its extraction, so the table names
-them extracted with the core's blocks in parentheses as schematic. The `model` bench
-fits the behavioural model at each corner and compares its settling time with
-a transistor run of the extracted core. `logic` runs the sequencer's RTL, and
-`flow` routes the sequencer with the kit's standard cells. The three blocks
-are not yet assembled into one drawn macro, so the wires between them are
-ideal in the benches. signoff's own table calls every figure "schematic"
-whenever any block of its bench is schematic, so the source column below is
-taken from the configuration. Input-referred figures are output figures
-divided by the gain of 0.5.
+The whole macro is drawn. `vesal_core`, `vesal_bias` and `vesal_phases` each
+come from their own Magic script, `vesal_top` places the three and draws the
+wires between them, and `vesal` places `vesal_top` beside the sequencer that
+the kit's stock OpenROAD flow routes. Every bench that instantiates a drawn
+cell simulates its extraction. `top`, `settle` and `offset` run the flat
+extraction of `vesal_top`, so the wires between the blocks are drawn ones,
+and the top bench keeps the sequencer in d_cosim around it. `pd` and `pins`
+run the extraction of `vesal`, with the routed sequencer as transistors.
+`bias`, `phases` and `core` run their own blocks' extractions. The benches
+that open the core's loops (`ota`, `loop`, `noise`, `ota_offset`) run the
+core's schematic blocks with the drawn core's wire loads from
+`benches/wire_loads.spice` attached, which `scripts/wire_loads.py` writes
+from the core's extraction. Where they take their currents from the bias
+block, it is its extraction, so the table names them extracted with the
+core's blocks in parentheses as schematic. The `model` bench fits the
+behavioural model at each corner and compares its settling time with a
+transistor run of the extracted core. `logic` runs the sequencer's RTL, and
+`flow` reads the figures of the sequencer's routed run. signoff's own table
+calls every figure "schematic" whenever any block of its bench is schematic,
+so the source column below is taken from the configuration. Input-referred
+figures are output figures divided by the gain of 0.5.
 
 The table below is the one in the [datasheet](doc/datasheet.md), which also
 has the pins, the timing and the main curves.
 
 <!-- rows from scripts/datasheet.py -->
-Generated by scripts/datasheet.py from the .ci/run of commit 466ca54 on 2026-12-20.
+Generated by scripts/datasheet.py from the .ci/run of commit c58a5b1 on 2026-12-20.
 
 ### vesal
 
-| Row | Limit | Worst | Where | Margin | Source | Status |
-|---|---|---|---|---|---|---|
-| Whole circuit holds each sample of a pattern within 1.5% of full scale, input-referred, typical corner (function_tt) | at most 12 mV | 0.372 mV | tt_27 | 11.6 mV | extracted | met |
-| Whole circuit holds each sample of a pattern within 1.5% of full scale, input-referred, every corner (function) | at most 12 mV | 0.511 mV | ff_105 | 11.5 mV | extracted | met |
-| Residual input-referred offset after auto-zero, 3 sigma (offset) | -2 to 2 mV | -0.418 mV | tt_27, 3sigma of 30 samples | 1.58 mV | extracted | met |
-| Residual input-referred offset after auto-zero, 3 sigma, stretch goal (offset_stretch) | -1 to 1 mV | -0.418 mV | tt_27, 3sigma of 30 samples | 0.582 mV | extracted | met (stretch) |
-| OTA input-referred offset before auto-zero, 3 sigma, reported (offset_before_az) | reported | -20.5 to 22.1 mV | every corner run |  | extracted (vesal_ota schematic) | reported |
-| Full-scale transfer (0.8 V differential) within 0.8 mV input-referred, 45 ns after the hold phase starts (settling) | at most 0.8 mV | 0.0306 mV | ss_m40 | 0.769 mV | extracted | met |
-| OTA differential DC gain (ota_gain) | at least 66 dB | 88 dB | ff_105 | 22 dB | extracted (vesal_ota schematic) | met |
-| Phase margin of the differential loop, hold configuration (pm_dm) | at least 55 deg | 80.2 deg | ff_105 | 25.2 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| Phase margin of the common-mode loop's continuous-time path, hold configuration (pm_cm) | at least 45 deg | 89.2 deg | ff_105 | 44.2 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| Beta-multiplier start-up from power-down release to 90% of its final current (startup) | at most 0.6 us | 0.105 us | ss_105 | 0.495 us | extracted | met |
-| Power-down release to a settled held output after READY, with the sequencer (wakeup) | at most 2 us | 1.59 us | ss_m40 | 0.412 us | extracted | met |
-| First held output after READY against the same sample held later, input-referred (wakeup_settled) | at most 0.8 mV | 0.0176 mV | ff_105 | 0.782 mV | extracted | met |
-| Supply current in power-down entered from a running state, clock running, sequencer included (pd_current) | at most 2 uA | 1.2 uA | ff_105 | 0.796 uA | extracted | met |
-| Supply power while latching at 10 MHz (active_power) | at most 3.6 mW | 2.42 mW | tt_27 | 1.18 mW | extracted | met |
-| Total differential output noise, estimate from .noise plus kT/C (noise) | at most 350 uV | 504 uV | ff_105 | -154 uV | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | missed (stretch) |
-| Model settling time against the transistors, magnitude of the difference (model_settling) | at most 15 % | 1.01 % | tt_27 | 14 % | model | met |
-| Held-output SNDR over a long record, from the model, reported (sndr) | reported | 54.5 to 57.7 dB | every corner run |  | model | reported |
-| Failed checks of the self-checking bench and of the reset test that rejects unknown outputs (logic_bench) | at most 0 count | 0 count | tt_27 | 0 count | RTL | met |
-| Routing and DRC violations after the stock OpenROAD flow (flow_violations) | at most 0 count | 0 count | tt_27 | 0 count | routed layout | met |
-| Worst setup slack at the slow and fast corners with a 5% derate (flow_setup) | at least 0 ns | 26.7 ns | tt_27 | 26.7 ns | routed layout | met |
-| Worst hold slack at the slow and fast corners with a 5% derate (flow_hold) | at least 0 ns | 0.21 ns | tt_27 | 0.21 ns | routed layout | met |
-| The same full-scale sample held after a +FS and after a -FS sample, input-referred (memory) | at most 0.2 mV | 0.0368 mV | ff_105 | 0.163 mV | extracted | met |
-| OTA differential DC gain at a full-scale output of 0.4 V (gain_fs) | at least 63 dB | 87.2 dB | ss_105 | 24.2 dB | extracted (vesal_ota schematic) | met |
-| The switched-capacitor CM loop is negative feedback in the hold phase (cm_loop_sign) | at least 1 sign | 1 sign | tt_27 | 0 sign | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| The switched-capacitor CM loop is negative feedback in the auto-zero phase (az_cm_loop_sign) | at least 1 sign | 1 sign | tt_27 | 0 sign | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| Phase margin of the differential loop, auto-zero configuration (pm_az_dm) | at least 55 deg | 63.3 deg | ss_105 | 8.29 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| Phase margin of the common-mode loop, auto-zero configuration (pm_az_cm) | at least 45 deg | 86.9 deg | ff_105 | 41.9 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| Output common mode against VCM, hold configuration (output_cm) | -20 to 20 mV | -14.8 mV | ss_105 | 5.18 mV | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| First-stage output common mode against its replica reference, held by the local CM loop (stage1_cm) | -50 to 50 mV | 4.09 mV | ff_105 | 45.9 mV | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| Overshoot of the first stage's output CM after a 1 uA step into its replica reference, hold configuration; 23% is a two-pole loop's overshoot at 45 degrees of phase margin (stage1_cm_overshoot) | at most 23 % | 0.618 % | ff_105 | 22.4 % | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| Holds that the top bench compares with their samples after each READY (holds_checked) | at least 5 count | 9 count | tt_27 | 4 count | extracted | met |
-| P2 falls at least this long after CLK rises, the output hold time for the ADC (output_hold) | at least 3 ns | 3.83 ns | ff_105 | 0.834 ns | extracted | met |
-| P2 rises at most this long after CLK falls (p2_rise) | at most 3 ns | 2.82 ns | ss_m40 | 0.182 ns | extracted | met |
-| Least gap between P1 and P2 (nonoverlap) | at least 0.5 ns | 0.66 ns | ff_105 | 0.16 ns | extracted | met |
-| P1E falls at least this long before P1, so the OTA input switches open first (p1e_lead) | at least 0.5 ns | 0.672 ns | ff_105 | 0.172 ns | extracted | met |
-| The first phase after RUN rises is P2 (first_phase) | at least 1 flag | 1 flag | tt_27 | 0 flag | extracted | met |
-| Beta times GBW of the hold loop, fitted by the model from the schematic OTA and hold loop with the drawn core's wire loads (model_bgbw) | at least 45 MHz | 46.1 MHz | ss_105 | 1.12 MHz | model | met |
+| Row | Limit | Typical (tt_27) | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Whole circuit holds each sample of a pattern within 1.5% of full scale, input-referred, typical corner (function_tt) | at most 12 mV | 0.379 mV | 0.379 mV | tt_27 | 11.6 mV | extracted | met |
+| Whole circuit holds each sample of a pattern within 1.5% of full scale, input-referred, every corner (function) | at most 12 mV | 0.379 mV | 0.518 mV | ff_105 | 11.5 mV | extracted | met |
+| Residual input-referred offset after auto-zero, 3 sigma (offset) | -2 to 2 mV | -0.405 mV | -0.405 mV | tt_27, 3sigma of 30 samples | 1.59 mV | extracted | met |
+| Residual input-referred offset after auto-zero, 3 sigma, stretch goal (offset_stretch) | -1 to 1 mV | -0.405 mV | -0.405 mV | tt_27, 3sigma of 30 samples | 0.595 mV | extracted | met (stretch) |
+| OTA input-referred offset before auto-zero, 3 sigma, reported (offset_before_az) | reported | -20.5 to 22.1 mV | -20.5 to 22.1 mV | every corner run |  | extracted (vesal_ota schematic) | reported |
+| Full-scale transfer (0.8 V differential) within 0.8 mV input-referred, 45 ns after the hold phase starts (settling) | at most 0.8 mV | 0.0264 mV | 0.032 mV | ss_m40 | 0.768 mV | extracted | met |
+| OTA differential DC gain (ota_gain) | at least 66 dB | 91.4 dB | 88 dB | ff_105 | 22 dB | extracted (vesal_ota schematic) | met |
+| Phase margin of the differential loop, hold configuration (pm_dm) | at least 55 deg | 82.6 deg | 80.2 deg | ff_105 | 25.2 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| Phase margin of the common-mode loop's continuous-time path, hold configuration (pm_cm) | at least 45 deg | 89.7 deg | 89.2 deg | ff_105 | 44.2 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| Beta-multiplier start-up from power-down release to 90% of its final current (startup) | at most 0.6 us | 0.0586 us | 0.105 us | ss_105 | 0.495 us | extracted | met |
+| Power-down release to a settled held output after READY, with the sequencer (wakeup) | at most 2 us | 1.59 us | 1.59 us | ss_m40 | 0.412 us | extracted | met |
+| First held output after READY against the same sample held later, input-referred (wakeup_settled) | at most 0.8 mV | 0.0134 mV | 0.017 mV | ff_105 | 0.783 mV | extracted | met |
+| Supply current in power-down entered from a running state, clock running, sequencer included (pd_current) | at most 2 uA |  | 1.38 uA | ff_105 | 0.616 uA | extracted | met |
+| Supply power while latching at 10 MHz (active_power) | at most 3.6 mW | 2.42 mW | 2.42 mW | tt_27 | 1.18 mW | extracted | met |
+| Total differential output noise, estimate from .noise plus kT/C (noise) | at most 350 uV | 420 uV | 504 uV | ff_105 | -154 uV | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | missed (stretch) |
+| Model settling time against the transistors, magnitude of the difference (model_settling) | at most 15 % | 1.01 % | 1.01 % | tt_27 | 14 % | model | met |
+| Held-output SNDR over a long record, from the model, reported (sndr) | reported | 56 dB | 54.5 to 57.7 dB | every corner run |  | model | reported |
+| Failed checks of the self-checking bench and of the reset test that rejects unknown outputs (logic_bench) | at most 0 count | 0 count | 0 count | tt_27 | 0 count | RTL | met |
+| Routing and DRC violations after the stock OpenROAD flow (flow_violations) | at most 0 count | 0 count | 0 count | tt_27 | 0 count | routed layout | met |
+| Worst setup slack at the slow and fast corners with a 5% derate (flow_setup) | at least 0 ns | 26.4 ns | 26.4 ns | tt_27 | 26.4 ns | routed layout | met |
+| Worst hold slack at the slow and fast corners with a 5% derate (flow_hold) | at least 0 ns | 0.23 ns | 0.23 ns | tt_27 | 0.23 ns | routed layout | met |
+| The same full-scale sample held after a +FS and after a -FS sample, input-referred (memory) | at most 0.2 mV | 0.0274 mV | 0.037 mV | ff_105 | 0.163 mV | extracted | met |
+| OTA differential DC gain at a full-scale output of 0.4 V (gain_fs) | at least 63 dB | 90.6 dB | 87.2 dB | ss_105 | 24.2 dB | extracted (vesal_ota schematic) | met |
+| The switched-capacitor CM loop is negative feedback in the hold phase (cm_loop_sign) | at least 1 sign | 1 sign | 1 sign | tt_27 | 0 sign | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| The switched-capacitor CM loop is negative feedback in the auto-zero phase (az_cm_loop_sign) | at least 1 sign | 1 sign | 1 sign | tt_27 | 0 sign | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| Phase margin of the differential loop, auto-zero configuration (pm_az_dm) | at least 55 deg | 65 deg | 63.3 deg | ss_105 | 8.29 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| Phase margin of the common-mode loop, auto-zero configuration (pm_az_cm) | at least 45 deg | 88 deg | 86.9 deg | ff_105 | 41.9 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| Output common mode against VCM, hold configuration (output_cm) | -20 to 20 mV | -9.7 mV | -14.8 mV | ss_105 | 5.18 mV | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| First-stage output common mode against its replica reference, held by the local CM loop (stage1_cm) | -50 to 50 mV | 1.12 mV | 4.09 mV | ff_105 | 45.9 mV | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| Overshoot of the first stage's output CM after a 1 uA step into its replica reference, hold configuration; 23% is a two-pole loop's overshoot at 45 degrees of phase margin (stage1_cm_overshoot) | at most 23 % | 0.285 % | 0.618 % | ff_105 | 22.4 % | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| Holds that the top bench compares with their samples after each READY (holds_checked) | at least 5 count | 9 count | 9 count | tt_27 | 4 count | extracted | met |
+| P2 falls at least this long after CLK rises, the output hold time for the ADC (output_hold) | at least 3 ns | 4.63 ns | 3.83 ns | ff_105 | 0.834 ns | extracted | met |
+| P2 rises at most this long after CLK falls (p2_rise) | at most 3 ns | 2.04 ns | 2.82 ns | ss_m40 | 0.182 ns | extracted | met |
+| Least gap between P1 and P2 (nonoverlap) | at least 0.5 ns | 0.827 ns | 0.66 ns | ff_105 | 0.16 ns | extracted | met |
+| P1E falls at least this long before P1, so the OTA input switches open first (p1e_lead) | at least 0.5 ns | 0.851 ns | 0.672 ns | ff_105 | 0.172 ns | extracted | met |
+| The first phase after RUN rises is P2 (first_phase) | at least 1 flag | 1 flag | 1 flag | tt_27 | 0 flag | extracted | met |
+| Beta times GBW of the hold loop, fitted by the model from the schematic OTA and hold loop with the drawn core's wire loads (model_bgbw) | at least 45 MHz | 63.8 MHz | 46.1 MHz | ss_105 | 1.12 MHz | model | met |
 
 ### vesal_core
 
-| Row | Limit | Worst | Where | Margin | Source | Status |
-|---|---|---|---|---|---|---|
-| The core alone, phases and bias from the bench: full-scale transfer within 0.8 mV input-referred, 45 ns after the hold phase starts (core_settling) | at most 0.8 mV | 0.0298 mV | ss_105 | 0.77 mV | extracted | met |
+| Row | Limit | Typical (tt_27) | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| The core alone, phases and bias from the bench: full-scale transfer within 0.8 mV input-referred, 45 ns after the hold phase starts (core_settling) | at most 0.8 mV | 0.0248 mV | 0.0298 mV | ss_105 | 0.77 mV | extracted | met |
 
 ### vesal_bias
 
-| Row | Limit | Worst | Where | Margin | Source | Status |
-|---|---|---|---|---|---|---|
-| The drawn bias block alone, its loads as transistors: start-up from power-down release to 90% of its final current (bias_startup) | at most 0.6 us | 0.105 us | ss_105 | 0.495 us | extracted | met |
+| Row | Limit | Typical (tt_27) | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| The drawn bias block alone, its loads as transistors: start-up from power-down release to 90% of its final current (bias_startup) | at most 0.6 us | 0.0586 us | 0.105 us | ss_105 | 0.495 us | extracted | met |
 
 ### vesal_phases
 
-| Row | Limit | Worst | Where | Margin | Source | Status |
-|---|---|---|---|---|---|---|
-| The drawn phase generator alone, loaded by the drawn core's phase nets: least gap between P1 and P2 (phases_nonoverlap) | at least 0.5 ns | 0.66 ns | ff_105 | 0.16 ns | extracted | met |
+| Row | Limit | Typical (tt_27) | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| The drawn phase generator alone, loaded by the drawn core's phase nets: least gap between P1 and P2 (phases_nonoverlap) | at least 0.5 ns | 0.827 ns | 0.66 ns | ff_105 | 0.16 ns | extracted | met |
 
 ### vesal_crossed
 
-| Row | Limit | Worst | Where | Margin | Source | Status |
-|---|---|---|---|---|---|---|
-| Phase margin of the differential loop, auto-zero configuration (pm_az_dm) | at least 55 deg | 55.6 deg | ss_lowrc_105 | 0.597 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
-| P2 falls at least this long after CLK rises, the output hold time for the ADC (output_hold) | at least 3 ns | 5.15 ns | ss_lowrc_m40 | 2.15 ns | extracted | met |
-| P2 rises at most this long after CLK falls (p2_rise) | at most 3 ns | 2.67 ns | ss_lowrc_m40 | 0.327 ns | extracted | met |
-| Least gap between P1 and P2 (nonoverlap) | at least 0.5 ns | 1.04 ns | ss_lowrc_m40 | 0.536 ns | extracted | met |
-| P1E falls at least this long before P1, so the OTA input switches open first (p1e_lead) | at least 0.5 ns | 1.06 ns | ss_lowrc_105 | 0.564 ns | extracted | met |
-| The first phase after RUN rises is P2 (first_phase) | at least 1 flag | 1 flag | ss_lowrc_m40 | 0 flag | extracted | met |
+| Row | Limit | Typical (tt_27) | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Phase margin of the differential loop, auto-zero configuration (pm_az_dm) | at least 55 deg |  | 55.6 deg | ss_lowrc_105 | 0.597 deg | extracted (vesal_cmfb, vesal_ota, vesal_switches schematic) | met |
+| P2 falls at least this long after CLK rises, the output hold time for the ADC (output_hold) | at least 3 ns |  | 5.15 ns | ss_lowrc_m40 | 2.15 ns | extracted | met |
+| P2 rises at most this long after CLK falls (p2_rise) | at most 3 ns |  | 2.67 ns | ss_lowrc_m40 | 0.327 ns | extracted | met |
+| Least gap between P1 and P2 (nonoverlap) | at least 0.5 ns |  | 1.04 ns | ss_lowrc_m40 | 0.536 ns | extracted | met |
+| P1E falls at least this long before P1, so the OTA input switches open first (p1e_lead) | at least 0.5 ns |  | 1.06 ns | ss_lowrc_105 | 0.564 ns | extracted | met |
+| The first phase after RUN rises is P2 (first_phase) | at least 1 flag |  | 1 flag | ss_lowrc_m40 | 0 flag | extracted | met |
+
+### vesal_macro
+
+| Row | Limit | Typical (tt_27) | Worst | Where | Margin | Source | Status |
+|---|---|---|---|---|---|---|---|
+| The drawn macro alone with its routed sequencer: supply current in power-down entered from a running state, clock running (macro_pd_current) | at most 2 uA |  | 1.38 uA | ff_105 | 0.616 uA | extracted | met |
+| The drawn macro's supply current in power-down at every corner, reported (macro_pd_current_corners) | reported | 1.11 uA | 1.11 to 7.57 uA | every corner run |  | extracted | reported |
+| Capacitance of INP in power-down with the input switches open, reported (pin_cap_inp) | reported | 18.4 fF | 18.1 to 18.8 fF | every corner run |  | extracted | reported |
+| Capacitance of INN in power-down with the input switches open, reported (pin_cap_inn) | reported | 17.9 fF | 17.5 to 18.3 fF | every corner run |  | extracted | reported |
 
 ### Gain
 
@@ -132,9 +146,9 @@ Held output over the sample, from the 400 ns final values of a full-scale transf
 
 | Corner | Gain | Against 0.5 |
 |---|---|---|
-| tt_27 | 0.50014 | +0.03% |
-| ss_m40 | 0.50007 | +0.01% |
-| ss_105 | 0.50018 | +0.04% |
+| tt_27 | 0.50008 | +0.02% |
+| ss_m40 | 0.50008 | +0.02% |
+| ss_105 | 0.50016 | +0.03% |
 | ff_105 | 0.50021 | +0.04% |
 <!-- end of rows -->
 
@@ -186,22 +200,85 @@ Everything that is not met or not built yet is listed, with its reason, in
 
 ## Layout
 
-Three blocks are drawn, each by one short Magic Tcl script in `layout/` that
-places the kit's own device generators and wires them itself. The scripts
-share only the geometry primitives of `layout/geometry.tcl` (a rectangle, a
-via, a straight wire, a label). Each block passes signoff's DRC in Magic and
-KLayout and its netgen LVS in its own configuration. The sizes come from
-signoff's LVS in the CI run of commit 466ca54.
+Each drawn cell has one short Magic Tcl script in `layout/`. The three blocks
+place the kit's own device generators and wire them themselves, and the two
+assembly scripts place whole cells by their GDS and draw straight wires, the
+supply ring and the pins. The scripts share only the geometry primitives of
+`layout/geometry.tcl` (a rectangle, a via, a straight wire, a label). Every
+cell passes signoff's DRC in Magic and KLayout and its netgen LVS. The sizes
+come from signoff's LVS in the CI run of commit «RUN».
 
-| Block | Width | Height | Area |
+| Cell | Width | Height | Area |
 |---|---|---|---|
+| vesal | 201.9 µm | 481.0 µm | «AREA» µm² |
+| vesal_top | 201.9 µm | 481.0 µm | «AREA» µm² |
 | vesal_core | 190.5 µm | 306.2 µm | 58,310 µm² |
 | vesal_bias | 149.6 µm | 91.3 µm | 13,664 µm² |
 | vesal_phases | 57.7 µm | 159.6 µm | 9,211 µm² |
+| vesal_sequencer (routed) | 25.3 µm | 43.5 µm | 1,101 µm² |
 
-The blocks are not assembled yet. `vesal_top`, the three blocks with the
-wires between them, and `vesal`, the macro with the routed sequencer, its
-pins and its LEF, stand in `signoff/pending`.
+### vesal and vesal_top
+
+![vesal layout](doc/vesal_layout.png)
+
+```
+ 481 +----------------------------------------------+  VDD ring outside,
+     |  +----------------------------------------+  |  VSS ring inside
+     |  |                                        |  |
+ INP-|V |              vesal_core                |V |-INN
+     |C |   capacitor array, switch channel,     |G |
+     |M |   OTA and CMFB                         |C |
+     |  |                                        |M |
+ 171 |  +----------------------------------------+  |
+     |   channel: phase stubs, bias lines, VCM and  |
+     |   VGCM between VSS shields, outputs, BIAS_EN |
+ 166 | +-----+ +-----------+ s +---------------+ c  |
+     | | seq | |  vesal_   | l |  vesal_bias   | o  |
+     | +-----+ |  phases   | o | (turned a     | l  |
+     |         |           | t |  quarter)     | .  |
+   6 |         +-----------+   +---------------+    |
+   0 +----------------------------------------------+
+       CLK PD RST_N READY          VDD   VSS   OUTN OUTP
+```
+
+The core sits on top, unturned. Below it a 5 µm channel, then a band with the
+sequencer, the phase generator, a slot and the bias block. The phase
+generator sits right under the core's phase entries, so each of the six phase
+lines climbs about 7 µm on metal3 from its driver straight onto the core's
+track of the same net, and nothing runs beside it. The bias block is turned a
+quarter counter-clockwise, so its IBOTA, IBCMFB, VCM and VGCM outputs face the
+slot between it and the phase generator, and those four lines climb the slot
+into the channel. The bias currents enter the core's IBOTA and IBCMFB spines
+as currents. VCM and VGCM are 1.2 µm wide on metal4, run along the channel
+between two VSS shield lines and then up the left and right edges of the core
+to its entries, each between the inner VSS ring and a supply rail of the
+core. The outputs leave the core's bottom, cross the channel and run down the
+right column to the bottom edge, with a VSS line between them. No wire, strap
+or ring of the assembly runs over the core.
+
+The supply ring is two closed metal4 rings, VDD outside and VSS inside. The
+core's rails join them at the top and through straps along both sides, the
+phase generator's supply straps and the bias block's VSS strap drop onto them
+at the bottom, and the bias block's VDD strap reaches the core's VDD rail
+through the right column. The sequencer fills the hole left of the phase
+generator. CLK and RUN reach the phase generator along a strip under it, so
+the CLK net is about 30 µm of metal2 from the pin to the sequencer's clock
+gate and the generator's first gate. The sequencer's metal4 straps run down
+onto the rings.
+
+The decoupling of VCM and VGCM stays in `vesal_bias`, about 400 µm of wire
+away from the core's entries, and not at the core's end as the plan drew it,
+because there is no room beside the core inside the 100,000 µm² outline. We
+estimate the line at about 15 Ω for VCM and 18 Ω for VGCM (metal3 and metal4
+at 0.047 Ω per square), which against the 2 pF on VCM and the 1 pF on VGCM
+gives time constants of about 0.03 and 0.02 ns. signoff extracts
+capacitance only, so no bench sees that resistance.
+
+Two kit generator cells appear in two block GDS files each under one name
+(`sky130_fd_pr__nfet_01v8_SM8X7T` in the core and the bias block,
+`sky130_fd_pr__pfet_01v8_FTAD3A` in the bias block and the phase generator).
+Their geometry is the same today, so the assembly reads them once. A redraw
+that made them differ under the same name would silently keep one of them.
 
 ### vesal_core
 
@@ -296,21 +373,26 @@ make test                     # the measurement scripts and the model against kn
 
 `CORNER` and `TEMP` name one of the corners tt 27, ss -40, ss 105 and ff 105.
 `make mc` runs the offset bench with its 30 fixed-seed mismatch samples, and
-`make signoff` runs the whole sign-off. `make gds` draws every block that has
-a script in `layout/` (`make gds-vesal_bias` draws one), and `make layout`
-draws them, runs signoff's DRC (Magic and KLayout), LVS (netgen) and
-extraction on each in its own configuration, and renders
-`doc/BLOCK_layout.png`. `make sim`, `make mc` and `make signoff` draw the
-layouts first, because the benches simulate their extraction. `make
-wire-loads` extracts the core and writes `benches/wire_loads.spice` from it.
+`make signoff` runs the whole sign-off. `make gds` draws every cell that has
+a script in `layout/` (`make gds-vesal_bias` draws one, and `make gds-vesal`
+draws the macro after the cells it places), and `make layout` draws them,
+runs signoff's DRC (Magic and KLayout), LVS (netgen) and extraction on each
+block in its own configuration and on the macro with its LEF in
+`signoff/vesal_macro.toml`, and renders `doc/CELL_layout.png`. `make sim`,
+`make mc` and `make signoff` draw the layouts first, because the benches
+simulate their extraction. `make wire-loads` extracts the core and writes
+`benches/wire_loads.spice` from it.
 
 `make model CORNER=tt TEMP=27` fits the behavioural model at one corner from
 its own block runs and prints its figures. `make logic` runs the sequencer's
 self-checking bench (Icarus and Verilator) and its reset test (Icarus).
-`make gatelevel` synthesises the sequencer with the flow's own synthesis step
-and writes it as a SPICE netlist of kit cells for the `pd` bench, and
-`flow/run.sh WORK` takes it through the kit's stock OpenROAD flow on sky130hd
-in the folder WORK. `make datasheet` builds `doc/datasheet.md`, its plots and
+`make flow` takes the sequencer through the kit's stock OpenROAD flow on
+sky130hd into `build/flow/`, once, and writes the block's GDS with its pins on
+drawn metal (`flow/route.sh`). The `flow` bench only reads that run's reports
+(`flow/run.sh`) and fails when the run is missing or older than its sources.
+`make gatelevel` writes the routed netlist, with its clock, port and hold
+buffers, as a SPICE netlist of kit cells, which is the sequencer's schematic
+for the macro's LVS. `make datasheet` builds `doc/datasheet.md`, its plots and
 the results table above from the last `signoff run` of each configuration.
 
 The project needs these tools on the path: ngspice with its XSPICE code models
@@ -323,19 +405,23 @@ specification's limits in `signoff/vesal.limits.toml`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`.
 
-There are five configurations. `signoff/vesal.toml` holds every row of the
-specification and the project's own, with `vesal_core`, `vesal_bias` and
-`vesal_phases` listed with their layouts, so that every bench that
-instantiates one of them simulates its extraction. `signoff/vesal_core.toml`,
-`signoff/vesal_bias.toml` and `signoff/vesal_phases.toml` check each drawn
-block alone: DRC, LVS, extraction and one row on the block with the rest of
-its surroundings driven by the bench as transistors (the core's settling,
-the bias block's start-up and the phase generator's non-overlap).
+There are six configurations. `signoff/vesal.toml` holds every row of the
+specification and the project's own, with `vesal_core`, `vesal_bias`,
+`vesal_phases`, `vesal_top` and `vesal` listed with their layouts, so that
+every bench that instantiates one of them simulates its extraction.
+`signoff/vesal_core.toml`, `signoff/vesal_bias.toml` and
+`signoff/vesal_phases.toml` check each drawn block alone: DRC, LVS,
+extraction and one row on the block with the rest of its surroundings driven
+by the bench as transistors (the core's settling, the bias block's start-up
+and the phase generator's non-overlap). `signoff/vesal_macro.toml` checks
+`vesal_top` and `vesal` (DRC, LVS, extraction, and the LEF of `vesal`), holds
+one row on the macro alone, its power-down current at ff_105, and reports the
+power-down current and the pin capacitance at every corner.
 `signoff/vesal_crossed.toml` holds the crossed corners where a row was once
 missed or is thin, with the auto-zero margin and the phase timing rows (see
 `doc/corners.rst`).
 
-Four planted faults show that the checks can fail. `startup_dead` moves the
+Five planted faults show that the checks can fail. `startup_dead` moves the
 start-up device's gate in the bias block, in its schematic and in its layout
 script's connection table together, is rebuilt by `make gds` and must fail
 the start-up row. `cc_double` doubles the Miller capacitors of the OTA's
@@ -343,7 +429,9 @@ schematic and must fail the model's beta times GBW row, and `ready_early`
 raises READY one clock early and must fail the sequencer's bench, all in
 `signoff/vesal.toml`. `pair_gate_swap` in `signoff/vesal_core.toml` ties one
 device of the input pair to the wrong gate in the layout script and must fail
-LVS.
+LVS. `phase_cross` in `signoff/vesal_macro.toml` swaps the P1 and P1B lines
+where they leave the phase generator in `layout/vesal_top.tcl`, is rebuilt by
+`make gds` and must fail LVS.
 
 `.ci/run` installs what is missing, builds the sequencer's cosimulation
 library and its gate-level netlist from source, runs `make test`, draws every
@@ -363,13 +451,13 @@ the four small configurations finish beside it.
 
 | Folder | Holds |
 |---|---|
-| spice/ | one block a file, then `vesal_core` and the analog top `vesal_top` that include them |
-| layout/ | one Magic Tcl script a drawn block, the geometry primitives they share, and the script that renders their pictures |
+| spice/ | one block a file, then `vesal_core`, the analog top `vesal_top` and the macro `vesal` that include them |
+| layout/ | one Magic Tcl script a drawn cell, the geometry primitives they share, and the script that renders their pictures |
 | rtl/ | the sequencer and its cosimulation wrapper |
 | benches/ | one ngspice deck a bench, the bench sampler, the drawn core's wire loads (written by `scripts/wire_loads.py`), and the sequencer's SystemVerilog bench and reset test |
-| scripts/ | measurement code that the benches source, the sequencer's bench runner, the flow's figures, the gate-level netlist writer, the wire-load writer and the datasheet generator |
+| scripts/ | measurement code that the benches source, the sequencer's bench runner, the flow's figures, the gate-level netlist writer, the wire-load writer, the LEF reader and the datasheet generator |
 | model/ | the behavioural model, its command bench and its block decks |
-| flow/ | the sequencer's OpenROAD configuration and its script |
+| flow/ | the sequencer's OpenROAD configuration with its pin, power-grid and placement scripts, the script that routes it and the one that reads its figures |
 | signoff/ | the sign-off configurations, the copy of the limits and the pending list |
 | tests/ | tests of the scripts and the model, with their cases, and the planted faults |
 | doc/ | the datasheet with its template and plots, the design review, the design failures, the crossed corners and the layout pictures |
