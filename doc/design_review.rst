@@ -265,7 +265,7 @@ concern the assembly of ``vesal_top`` and ``vesal``.
        beside ``signoff/vesal.toml``, each in its own build folder, and the
        README gives the measured time. ``make flow`` routes the sequencer
        once in the build stage, and the ``flow`` bench only reads that run.
-     - The time of the CI run of commit «RUN» in the README.
+     - The time of the CI run of commit 488755f in the README.
    * - 25
      - The drawn core's transfer error was about 1.1% of full scale, against
        a static budget of 0.25%, and the assembly could add more.
@@ -275,7 +275,7 @@ concern the assembly of ``vesal_top`` and ``vesal``.
        strap or ring of ``vesal_top`` or ``vesal`` runs over the core, and
        the assembly adds no coupling to the G nets.
      - The rows ``function_tt`` and ``function`` on the extraction of
-       ``vesal_top`` in the CI run of commit «RUN»: «TRANSFER», against
+       ``vesal_top`` in the CI run of commit 488755f: 0.379 mV at tt_27 and 0.518 mV at ff_105, against
        0.372 mV and 0.511 mV on the separately extracted blocks in the CI run
        of commit 466ca54.
    * - 26
@@ -285,8 +285,8 @@ concern the assembly of ``vesal_top`` and ``vesal``.
      - The sequencer's die went to 25.3 by 43.5 µm and sits in a hole beside
        the phase generator, and the macro was planned from the drawn blocks'
        sizes before it was drawn.
-     - ``vesal.area_um2`` from signoff's LVS in the CI run of commit «RUN»:
-       «AREA» µm² against 100,000 µm².
+     - ``vesal.area_um2`` from signoff's LVS in the CI run of commit 488755f:
+       97,095 µm² against 100,000 µm².
    * - 27
      - The promise of 5 fF on INP and INN cannot hold, and no bench sees the
        pin's capacitance.
@@ -294,4 +294,4 @@ concern the assembly of ``vesal_top`` and ``vesal``.
      - The ``pins`` bench measures each input's capacitance on the extracted
        macro with the input switches open, and the datasheet publishes it.
      - The rows ``pin_cap_inp`` and ``pin_cap_inn`` of
-       ``signoff/vesal_macro.toml`` in the CI run of commit «RUN»: «PINCAP».
+       ``signoff/vesal_macro.toml`` in the CI run of commit 488755f: 17.5 to 18.8 fF over the four corners.

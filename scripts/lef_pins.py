@@ -144,15 +144,19 @@ def read_port(words, pin, inside):
             raise LefError(f"{words.path}:{words.line()}: unknown statement {word} in {inside}")
 
 
+def close(words, name, inside):
+    end = words.next(inside)
+    if end != name:
+        raise LefError(f"{words.path}:{words.line()}: END {end} closes {inside}")
+
+
 def read_pin(words, name, macro_name):
     inside = f"PIN {name} of {macro_name}"
     pin = Pin(name)
     while True:
         word = words.next(inside)
         if word == "END":
-            end = words.next(inside)
-            if end != name:
-                raise LefError(f"{words.path}:{words.line()}: END {end} closes {inside}")
+            close(words, name, inside)
             return pin
         if word == "PORT":
             read_port(words, pin, inside)
@@ -172,9 +176,7 @@ def read_macro(words, name):
     while True:
         word = words.next(inside)
         if word == "END":
-            end = words.next(inside)
-            if end != name:
-                raise LefError(f"{words.path}:{words.line()}: END {end} closes {inside}")
+            close(words, name, inside)
             break
         if word == "PIN":
             pin_name = words.next(inside)
