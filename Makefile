@@ -68,13 +68,14 @@ gds-vesal: gds-vesal_top | build/flow/sources.sha256
 # draw, check DRC, LVS and extraction of each drawn block and of the macro
 # with its LEF, and render them
 LAYOUT_CONFIGS := vesal_core vesal_bias vesal_phases vesal_macro
+checks := drc,lvs,pex
 checks_vesal_macro := drc,lvs,pex,lef
 
 layout: gds $(addprefix layout-,$(LAYOUT_CONFIGS))
 	$(MAKE) --no-print-directory pictures
 
 layout-%: gds gatelevel
-	signoff run signoff/$*.toml --only $(or $(checks_$*),drc,lvs,pex)
+	signoff run signoff/$*.toml --only $(or $(checks_$*),$(checks))
 
 # vesal_top looks the same as the macro, so only the macro is rendered
 pictures: $(addprefix picture-,$(filter-out vesal_top,$(DRAWN)))
