@@ -252,19 +252,22 @@ from its die in `flow/config.mk`.
 ```
 
 The core sits on top, unturned. Below it a 5 µm channel, then a band with the
-sequencer, the phase generator, a slot and the bias block. The phase
-generator sits right under the core's phase entries, so each of the six phase
-lines climbs about 7 µm on metal3 from its driver straight onto the core's
-track of the same net, and nothing runs beside it. The bias block is turned a
-quarter counter-clockwise, so its IBOTA, IBCMFB, VCM and VGCM outputs face the
-slot between it and the phase generator, and those four lines climb the slot
-into the channel. The bias currents enter the core's IBOTA and IBCMFB spines
-as currents. VCM and VGCM are 1.2 µm wide on metal4, run along the channel
-between two VSS shield lines and then up the left and right edges of the core
-to its entries, each between the inner VSS ring and a supply rail of the
-core. The outputs leave the core's bottom, cross the channel and run down the
-right column to the bottom edge, with a VSS line between them. No wire, strap
-or ring of the assembly runs over the core.
+sequencer, the phase generator, a slot and the bias block. The phase generator
+sits right under the core's phase entries, so each of the six phase lines
+climbs about 7 µm on metal3 from its driver straight onto the core's track of
+the same net, and nothing runs beside it. The phase timing rows are still
+judged on the phase generator's own extraction with the core's line loads
+(`vesal_phase_loads`), so they leave out these stubs, which we estimate at
+about 1 fF each. The bias block is turned a quarter counter-clockwise, so its
+IBOTA, IBCMFB, VCM and VGCM outputs face the slot between it and the phase
+generator, and those four lines climb the slot into the channel. The bias
+currents enter the core's IBOTA and IBCMFB spines as currents. VCM and VGCM
+are 1.2 µm wide on metal4, run along the channel between two VSS shield lines
+and then up the left and right edges of the core to its entries, each between
+the inner VSS ring and a supply rail of the core. The outputs leave the core's
+bottom, cross the channel and run down the right column to the bottom edge,
+with a VSS line between them. No wire, strap or ring of the assembly runs over
+the core.
 
 The supply ring is two closed metal4 rings, VDD outside and VSS inside. The
 core's rails join them at the top and through straps along both sides, the
