@@ -107,7 +107,7 @@ FLOW_SOURCES := rtl/vesal_sequencer.sv flow/route.sh flow/pin_metal.py $(wildcar
 flow: $(FLOW)/sources.sha256
 
 $(FLOW)/sources.sha256: $(FLOW_SOURCES)
-	flow/route.sh $(FLOW)
+	flow/route.sh $(FLOW) $(FLOW_SOURCES)
 
 # gate-level sequencer for the pd bench and the macro's LVS, from the routed netlist
 KIT_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

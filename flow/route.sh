@@ -2,8 +2,8 @@
 # vesal_sequencer through OpenROAD-flow-scripts to its routed GDS, in WORK
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-  echo "usage: flow/route.sh WORK" >&2
+if [ $# -lt 2 ]; then
+  echo "usage: flow/route.sh WORK SOURCE..." >&2
   exit 2
 fi
 here=$(cd "$(dirname "$0")" && pwd -P)
@@ -11,6 +11,7 @@ root=$(dirname "$here")
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 work=$(realpath -m "$1")
+shift
 case "$work/" in
   "$root/build/"?*) ;;
   "$root/"* | "$(realpath -m "$FLOW_HOME")/"*)
@@ -47,7 +48,6 @@ done
 python3 "$here/pin_metal.py" "$results/6_final.gds" vesal_sequencer.gds
 python3 "$root/scripts/flow_figures.py" "$work"
 
-# sources of this run, checked by the flow bench
-(cd "$root" && sha256sum rtl/vesal_sequencer.sv flow/route.sh flow/*.mk flow/*.tcl flow/*.sdc flow/*.v \
-  flow/pin_metal.py) > sources.sha256.partial
+# sources of this run, as make lists them, checked by the flow bench
+(cd "$root" && sha256sum "$@") > sources.sha256.partial
 mv sources.sha256.partial sources.sha256
