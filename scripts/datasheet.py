@@ -595,7 +595,8 @@ def main(argv=None):
         if any(bench["name"] == "settle" for bench in main_config.get("bench", [])):
             gain = gain_table(main_spec, corners)
             tables.append("### Gain\n\nHeld output over the sample, from the 400 ns final values of a "
-                          f"full-scale transfer of each sign in the settle bench ({main_sources['settle']}).\n\n"
+                          f"full-scale transfer of each sign in the settle bench ({main_sources['settle']}), "
+                          "whose sampler steps its bottom plates.\n\n"
                           + gain)
         macro = {}
         if fields & INTEGRATION_FIELDS:

@@ -30,6 +30,14 @@ low) the sampler's charge moves onto the feedback capacitors, so the held
 output is OUTP - OUTN = 0.5 (INP - INN) in terms of the sampler's voltage, and
 0.8 V of differential input is full scale.
 
+The gain of 0.5 holds when the sample's charge arrives as a step of the
+sampler's bottom plates, with INP and INN reset to their common mode before
+it, so that the pins sit near VCM before and after each transfer. A sampler
+that holds its sample as a voltage on INP and INN also gives up the charge of
+the pins' own capacitance (see Integration in the
+[datasheet](doc/datasheet.md)), which raises the gain by the ratio of that
+capacitance to the sampler's.
+
 ## Results
 
 The whole macro is drawn. `vesal_core`, `vesal_bias` and `vesal_phases` each
@@ -368,8 +376,8 @@ so it does not meet the timing rows: every bench runs the extraction.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | CLK | input | 10 MHz, 50% duty |
 | PD | input | power-down request, asynchronous, high is off |
-| RST_N | input | sequencer reset, asynchronous, low is reset |
-| INP, INN | analog input | sampler charge, common mode VCM ± 0.1 V. The sampler must hold its charge from CLK falling until 10 ns after CLK rises, and may reset or reload only after that. |
+| RST_N | input | sequencer reset, asynchronous, low is reset. Hold RST_N low or PD high until VDD is within its range. The sequencer has no power-on reset, so its flops otherwise start in any state and READY can be high before the held output is valid. |
+| INP, INN | analog input | sampler charge, delivered as a bottom-plate step (see the transfer above), common mode VCM ± 0.1 V. The sampler must hold its charge from CLK falling until 10 ns after CLK rises, and may reset or reload only after that. |
 | OUTP, OUTN | analog output | held sample, valid from 45 ns after P2 rises (at most 48 ns after CLK falls) until 3 ns after CLK rises |
 | READY | output | high once the latch holds settled samples; the first hold that starts after it is valid |
 

@@ -16,6 +16,13 @@ voltage that the sample's charge gives on the sampler's 0.5 pF per side. Full
 scale is 0.8 V differential at the input and 0.4 V at the output.
 Input-referred figures below are output figures divided by 0.5.
 
+The gain of 0.5 holds when the sample's charge arrives as a step of the
+sampler's bottom plates, with INP and INN reset to their common mode before
+it, so that the pins sit near VCM before and after each transfer. A sampler
+that holds its sample as a voltage on INP and INN also gives up the charge of
+the pins' own capacitance (see Integration), which raises the gain by the
+ratio of that capacitance to the sampler's.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -23,8 +30,8 @@ Input-referred figures below are output figures divided by 0.5.
 | VDD, VSS | supply | 1.62 to 1.98 V, one domain |
 | CLK | input | 10 MHz, 50% duty |
 | PD | input | power-down request, asynchronous, high is off |
-| RST_N | input | sequencer reset, asynchronous, low is reset |
-| INP, INN | analog input | sampler charge, common mode VCM ± 0.1 V, where VCM is 0.265 VDD. Their capacitance is given under Integration. |
+| RST_N | input | sequencer reset, asynchronous, low is reset. Hold RST_N low or PD high until VDD is within its range. The sequencer has no power-on reset, so its flops otherwise start in any state and READY can be high before the held output is valid. |
+| INP, INN | analog input | sampler charge, delivered as a bottom-plate step (see the transfer above), common mode VCM ± 0.1 V, where VCM is 0.265 VDD. Their capacitance is given under Integration. |
 | OUTP, OUTN | analog output | held sample |
 | READY | output | high once the latch holds settled samples |
 
