@@ -496,3 +496,13 @@ Power-down current of 6.6 µA at ss_105
    Dsub and Pclm). A plain ngspice run of one such cell at ss stops there;
    the bench ran on with the bad parameters. dlygate4sd3_1 is now on the
    flow's DONT_USE_CELLS list, and the hold repair takes clkdlybuf4s50_1.
+
+Top bench over its time-out with every core taken
+   In the .ci/run of commit b94f965 the ``top`` bench ran about 28 minutes at
+   tt_27, ss_105 and ff_105 and overran its 30-minute time-out at ss_m40, so
+   four rows of ``signoff/vesal.toml`` went unmeasured. The same bench had
+   taken about 18 minutes a corner in the run of commit c6dd479. Six
+   configurations ran side by side, each starting as many simulations as the
+   machine has cores, so up to six ngspice runs shared each core. ``.ci/run``
+   now gives each small configuration one core (``signoff run -j 1``) and
+   ``signoff/vesal.toml`` all but two.
