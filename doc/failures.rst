@@ -505,4 +505,5 @@ Top bench over its time-out with every core taken
    configurations ran side by side, each starting as many simulations as the
    machine has cores, so up to six ngspice runs shared each core. ``.ci/run``
    now gives each small configuration one core (``signoff run -j 1``) and
-   ``signoff/vesal.toml`` all but two.
+   ``signoff/vesal.toml`` all but two. In the run of commit 92d5f12 ``top``
+   took about 19 to 21 minutes a corner.
