@@ -262,10 +262,11 @@ concern the assembly of ``vesal_top`` and ``vesal``.
        take its figures from five locked rows.
      - serious
      - ``top`` stays one bench. ``.ci/run`` starts the small configurations
-       beside ``signoff/vesal.toml``, each in its own build folder, and the
-       README gives the measured time. ``make flow`` routes the sequencer
-       once in the build stage, and the ``flow`` bench only reads that run.
-     - The time of the CI run of commit 488755f in the README.
+       beside ``signoff/vesal.toml``, each in its own build folder on one
+       core, with ``signoff/vesal.toml`` on the rest but two, and the README
+       gives the measured time. ``make flow`` routes the sequencer once in
+       the build stage, and the ``flow`` bench only reads that run.
+     - The time of the CI run of commit 92d5f12 in the README.
    * - 25
      - The drawn core's transfer error was about 1.1% of full scale, against
        a static budget of 0.25%, and the assembly could add more.

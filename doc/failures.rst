@@ -501,7 +501,7 @@ Top bench over its time-out with every core taken
    In the .ci/run of commit b94f965 the ``top`` bench ran about 28 minutes at
    tt_27, ss_105 and ff_105 and overran its 30-minute time-out at ss_m40, so
    four rows of ``signoff/vesal.toml`` went unmeasured. The same bench had
-   taken about 18 minutes a corner in the run of commit c6dd479. Six
+   taken about 18 minutes a corner in the run of commit 488755f. Six
    configurations ran side by side, each starting as many simulations as the
    machine has cores, so up to six ngspice runs shared each core. ``.ci/run``
    now gives each small configuration one core (``signoff run -j 1``) and
